@@ -11,7 +11,7 @@ netlists: $(NETLISTS)
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
 
 cosim: build/lands_encoder.vvp
