@@ -1,0 +1,22 @@
+LANDS reference tempco: top tap swept over 0 to 70 C
+.include $ROOT/spice/lands_analog.spice
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+rtm tm 0 10k
+rrefout refout 0 10k
+ratest atest 0 1g
+xana vdd 0 tm refout atest refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
+
+.control
+set num_threads=1
+save v(xana.xcore.tap15)
+dc temp 0 70 5
+let tap15 = v(xana.xcore.tap15)
+set wr_singlescale
+set wr_vecnames
+wrdata tempco.dat tap15
+.endc
+.end

@@ -1,0 +1,339 @@
+package require Tcl 8.6
+
+set output [file dirname [file normalize [info script]]]
+if {[llength $argv] > 0} {
+    set output [file normalize [lindex $argv 0]]
+}
+
+# waveforms are piecewise linear, time in microseconds
+
+proc pwl {points t} {
+    if {$t <= [lindex $points 0]} {
+        return [lindex $points 1]
+    }
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+# regular grid plus every breakpoint
+proc sample_times {stop step waveforms} {
+    set times {}
+    for {set i 0} {$i * $step <= $stop + 1e-9} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    foreach points $waveforms {
+        foreach {t value} $points {
+            if {$t <= $stop} {
+                lappend times $t
+            }
+        }
+    }
+    set merged {}
+    foreach t [lsort -real -unique $times] {
+        if {[llength $merged] == 0 || $t - [lindex $merged end] > 1e-6} {
+            lappend merged $t
+        }
+    }
+    return $merged
+}
+
+# output
+
+proc write_text {case bench text} {
+    global output
+    set folder [file join $output $case]
+    file mkdir $folder
+    set channel [open [file join $folder $bench.dat] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc table_text {names rows} {
+    set lines [list [join [lmap name $names {format " %-15s" $name}] ""]]
+    foreach row $rows {
+        lappend lines [join [lmap value $row {format "% .8e" $value}] " "]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc write_table {case bench names rows} {
+    write_text $case $bench [table_text $names $rows]
+}
+
+# time column in seconds, then one column for each waveform
+proc write_waveforms {case bench stop step names waveforms} {
+    set rows {}
+    foreach t [sample_times $stop $step $waveforms] {
+        set row [list [expr {$t * 1e-6}]]
+        foreach points $waveforms {
+            lappend row [pwl $points $t]
+        }
+        lappend rows $row
+    }
+    write_table $case $bench [linsert $names 0 time] $rows
+}
+
+proc threshold {k} {
+    expr {1.36 + 0.04 * ($k - 1)}
+}
+
+# steps of 10 ns centred on each listed time
+proc steps {initial changes stop} {
+    set points [list 0 $initial]
+    set level $initial
+    foreach {t next} $changes {
+        lappend points [expr {$t - 0.005}] $level [expr {$t + 0.005}] $next
+        set level $next
+    }
+    lappend points $stop $level
+}
+
+# transfer and tester
+
+# The sweep rises at rate volts per microsecond from low to high and falls
+# back. Each code step k is placed where the sweep passes up(k) going up and
+# down(k) coming down, and an empty entry leaves that step out.
+proc sweep_steps {low high rate up down} {
+    set half [expr {($high - $low) / $rate}]
+    set changes {}
+    set code 0
+    for {set k 1} {$k <= 15} {incr k} {
+        set volts [lindex $up $k-1]
+        if {$volts eq ""} {
+            continue
+        }
+        lappend changes [expr {($volts - $low) / $rate}] [incr code]
+    }
+    for {set k 15} {$k >= 1} {incr k -1} {
+        set volts [lindex $down $k-1]
+        if {$volts eq ""} {
+            continue
+        }
+        lappend changes [expr {$half + ($high - $volts) / $rate}] [incr code -1]
+    }
+    return $changes
+}
+
+proc sweep_case {case bench column low high rate step up down} {
+    set half [expr {($high - $low) / $rate}]
+    set stop [expr {2 * $half}]
+    set sweep [list 0 $low $half $high $stop $low]
+    set code [steps 0 [sweep_steps $low $high $rate $up $down] $stop]
+    if {$bench eq "transfer"} {
+        write_waveforms $case $bench $stop $step {vdd code refok} [list $sweep $code $sweep]
+    } else {
+        write_waveforms $case $bench $stop $step [list $column code] [list $sweep $code]
+    }
+}
+
+set offsets {4.2 -3.1 6.0 -8.4 1.5 0.0 -2.7 9.3 -5.5 3.3 -1.2 7.7 -6.6 2.4 -0.9}
+set up {}
+set down {}
+for {set k 1} {$k <= 15} {incr k} {
+    set centre [expr {[threshold $k] + [lindex $offsets $k-1] / 1000.0}]
+    set hysteresis [expr {(2.0 + 0.5 * $k) / 1000.0}]
+    lappend up [expr {$centre + $hysteresis}]
+    lappend down [expr {$centre - $hysteresis}]
+}
+sweep_case transfer_offsets transfer vdd 1.30 1.98 0.001 20 $up $down
+
+set up {}
+set down {}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend up [expr {$k == 15 ? "" : [threshold $k] + 0.005}]
+    lappend down [expr {$k == 15 || $k == 1 ? "" : [threshold $k] - 0.005}]
+}
+sweep_case transfer_stuck transfer vdd 1.30 1.98 0.001 20 $up $down
+
+set offsets {0.4 -0.8 1.1 -0.3 0.0 0.6 -1.4 0.9 -0.2 0.5 -0.7 1.3 -1.0 0.2 -0.6}
+set up {}
+set down {}
+for {set k 1} {$k <= 15} {incr k} {
+    set centre [expr {[threshold $k] / 3.0 + [lindex $offsets $k-1] / 1000.0}]
+    lappend up [expr {$centre + 0.001}]
+    lappend down [expr {$centre - 0.001}]
+}
+sweep_case tester_ratio tester atest 0.44 0.66 0.0001 50 $up $down
+
+# mismatch, comparator outputs swing from 0 to vdd
+
+set offsets {12.5 -7.3 3.9 -15.2 0.8 22.1 -4.4 9.6 {} -11.7 5.5 -2.2 17.3 -8.8 1.1}
+set vdd {0 1.30 680 1.98 1360 1.30}
+set gates {}
+for {set k 1} {$k <= 15} {incr k} {
+    set offset [lindex $offsets $k-1]
+    if {$offset eq ""} {
+        lappend gates {0 0 1360 0}
+        continue
+    }
+    set centre [expr {[threshold $k] + $offset / 1000.0}]
+    set rise [expr {($centre + 0.003 - 1.30) / 0.001}]
+    set fall [expr {680 + (1.98 - ($centre - 0.003)) / 0.001}]
+    lappend gates [steps 0 [list $rise 1 $fall 0] 1360]
+}
+set rows {}
+foreach t [sample_times 1360 20 $gates] {
+    set supply [pwl $vdd $t]
+    set row [list [expr {$t * 1e-6}] $supply]
+    foreach gate $gates {
+        lappend row [expr {[pwl $gate $t] * $supply}]
+    }
+    lappend rows $row
+}
+set names {time vdd}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend names therm$k
+}
+write_table mismatch_spread mismatch $names $rows
+
+# ramp
+
+write_waveforms ramp_two ramp 400 2 {vdd code refok} {
+    {0 0 5 0 15 1.98 200 1.98 201 1.95 220 0.6 290 0.6 300 0.603 310 1.98 400 1.98}
+    {0 0 72 0 72.01 13 100 13 100.01 15 119.99 15 120 11 120.01 13 200 13 200.01 0 341 0 341.01 15 400 15}
+    {0 0 40 0 40.01 1.98 212 1.98 212.01 0 330 0 330.01 1.98 400 1.98}
+}
+write_waveforms ramp_low ramp 300 2 {vdd code refok} {
+    {0 0 10 0 20 1.30 300 1.30}
+    {0 0 300 0}
+    {0 0 50 0 50.01 0.6 57 0.6 57.01 1.30 300 1.30}
+}
+write_waveforms ramp_threshold ramp 200 2 {vdd code refok} {
+    {0 0 10 0 20 1.40 200 1.40}
+    {0 0 50 0 50.01 4 200 4}
+    {0 0 30 0 30.01 1.40 200 1.40}
+}
+write_waveforms ramp_dead ramp 300 2 {vdd code refok} {
+    {0 0 10 0 20 1.98 300 1.98}
+    {0 0 300 0}
+    {0 0 300 0}
+}
+
+# startup
+
+write_waveforms startup_ok startup 150 2 {vdd tap15 refok} {
+    {0 0 10 0 20 1.8 150 1.8}
+    {0 0 10 0 30 0.70 45 0.70 45.01 0.642 80 0.640 150 0.640}
+    {0 0 25 0 25.01 1.8 150 1.8}
+}
+write_waveforms startup_dead startup 150 2 {vdd tap15 refok} {
+    {0 0 10 0 20 1.8 150 1.8}
+    {0 0 20 0.02 150 0.02}
+    {0 0 150 0}
+}
+write_waveforms startup_unregulated startup 350 2 {vdd tap15 refok} {
+    {0 0 10 0 20 1.8 150 1.8 151 0.6 200 0.6 210 1.8 350 1.8}
+    {0 0 10 0 30 0.55 150 0.55 151 0.3 200 0.3 220 0.64 350 0.64}
+    {0 0 25 0 25.01 1.8 150 1.8 151 0 350 0}
+}
+write_waveforms startup_two startup 1500 10 {vdd tap15 refok} {
+    {0 0 10 0 20 1.3 200 1.3 201 0.6 300 0.6 1300 1.98 1500 1.98}
+    {0 0 10 0 30 0.62 60 0.62 60.01 0.636 200 0.636 201 0.3 300 0.3 1000 0.60 1350 0.60 1350.01 0.641 1500 0.641}
+    {0 0 25 0 25.01 1.3 200 1.3 201 0 700 0 700.01 1.5 1500 1.98}
+}
+write_waveforms startup_early startup 1500 10 {vdd tap15 refok} {
+    {0 0 10 0 1010 1.3 1500 1.3}
+    {0 0 10 0 300 0.64 1500 0.64}
+    {0 0 400 0 400.01 0.9 1010 1.3 1500 1.3}
+}
+
+# sag
+
+proc sag_waveforms {case stop vdd code} {
+    write_waveforms $case sag $stop 2 {vdd code} [list $vdd $code]
+}
+sag_waveforms sag_five 260 \
+    {0 1.98 100 1.98 110 1.25 200 1.25 210 1.98 260 1.98} \
+    [steps 15 {103 0 150 5 190 0 205 15} 260]
+sag_waveforms sag_latency 170 \
+    {0 1.98 100 1.98 100.01 1.20 150 1.20 150.01 1.98 170 1.98} \
+    {0 15 103 15 103.01 0 153 0 153.01 15 170 15}
+set twice {0 1.98 100 1.98 110 1.25 200 1.25 210 1.98 300 1.98 310 1.25 400 1.25 410 1.98 450 1.98}
+sag_waveforms sag_two_13 450 $twice [steps 15 {103 0 150 1 190 0 205 15 303 0 350 3 390 0 405 15} 450]
+sag_waveforms sag_two_31 450 $twice [steps 15 {103 0 150 3 190 0 205 15 303 0 350 1 390 0 405 15} 450]
+sag_waveforms sag_none 100 {0 1.98 40 1.98 50 1.40 60 1.98 100 1.98} {0 15 100 15}
+
+# tempco
+
+proc tempco_case {case temperatures taps} {
+    write_table $case tempco {temp-sweep tap15} [lmap t $temperatures v $taps {list $t $v}]
+}
+set degrees {0 10 20 30 40 50 60 70}
+set taps {0.6412 0.6404 0.6396 0.6388 0.6400 0.6400 0.6400 0.6400}
+tempco_case tempco_high_first $degrees $taps
+tempco_case tempco_high_last $degrees [lreverse $taps]
+tempco_case tempco_falling [lreverse $degrees] $taps
+tempco_case tempco_two_points {0 70} {0.6400 0.6410}
+
+# line
+
+set volts {1.30 1.35 1.40 1.45 1.50 1.55 1.60 1.65 1.70 1.75 1.80 1.85 1.90 1.95 2.00}
+set taps {0.6375 0.6380 0.6390 0.6392 0.6394 0.6396 0.6398 0.6400 0.6402 0.6404 0.6406 0.6410 0.6415 0.6420 0.6440}
+proc line_case {case volts taps} {
+    write_table $case line {v-sweep vdd tap15} [lmap v $volts tap $taps {list $v $v $tap}]
+}
+line_case line_ok $volts $taps
+line_case line_falling [lreverse $volts] [lreverse $taps]
+line_case line_short [lrange $volts 0 end-2] [lrange $taps 0 end-2]
+
+# 80 uV lost in the supply resistor at both ends, tap15 linear in vdd
+set rows {}
+for {set i 0} {$i <= 68} {incr i} {
+    set supply [expr {1.30 + 0.01 * $i}]
+    set node [expr {$supply - 80e-6}]
+    lappend rows [list $supply $node [expr {0.6400 + 0.01 * ($node - 1.30)}]]
+}
+write_table line_resistor line {v-sweep vdd tap15} $rows
+
+# loop, one pole and a pure delay, phase wrapped as ngspice prints it, and an
+# optional high-pass corner that starts the gain below 0 dB
+
+proc loop_case {case gain pole delay {corner {}}} {
+    set rows {}
+    for {set i 0} {$i <= 140} {incr i} {
+        set hertz [expr {10.0 ** ($i / 20.0)}]
+        set decibels [expr {20.0 * log10($gain) - 10.0 * log10(1.0 + ($hertz / $pole) ** 2)}]
+        set degrees [expr {-atan($hertz / $pole) * 180.0 / acos(-1) - 360.0 * $hertz * $delay}]
+        if {$corner ne ""} {
+            set ratio [expr {$hertz / $corner}]
+            set decibels [expr {$decibels + 20.0 * log10($ratio) - 10.0 * log10(1.0 + $ratio ** 2)}]
+            set degrees [expr {$degrees + 90.0 - atan($ratio) * 180.0 / acos(-1)}]
+        }
+        set degrees [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
+        lappend rows [list $hertz $decibels $degrees]
+    }
+    write_table $case loop {frequency gain_db phase_deg} $rows
+}
+loop_case loop_pole_delay 1000.0 1e3 100e-9
+loop_case loop_unstable 1000.0 1e3 500e-9
+loop_case loop_one_pole 1500.0 1e3 0.0
+loop_case loop_low 100.0 1e4 0.0 1e4
+loop_case loop_never 1000.0 1e8 0.0
+
+# garbled input
+
+set header " time            vdd             code            refok\n"
+set good " 0.00000000e+00  1.30000000e+00  0.00000000e+00  1.30000000e+00
+ 1.00000000e-05  1.50000000e+00  4.00000000e+00  1.50000000e+00
+ 2.00000000e-05  1.98000000e+00  1.50000000e+01  1.98000000e+00
+ 3.00000000e-05  1.50000000e+00  4.00000000e+00  1.50000000e+00
+ 4.00000000e-05  1.30000000e+00  0.00000000e+00  1.30000000e+00
+"
+write_text error_missing_column transfer [string map {code cod} $header]$good
+# a letter O stands in for a zero
+write_text error_non_numeric transfer $header[string map {4.00000000e+00 4.0000000Oe+00} $good]
+write_text error_nan_field transfer $header[string map {1.50000000e+01 nan} $good]
+write_text error_ragged transfer $header[string map {" 1.98000000e+00\n" \n} $good]
+write_text error_few_rows transfer $header[join [lrange [split $good \n] 0 1] \n]\n
+write_text error_header_only transfer $header
+write_text error_empty transfer ""
+write_text error_no_sweep transfer $header[join [lrange [split $good \n] 0 2] \n]\n
+write_text error_time_backwards ramp $header[string map {2.00000000e-05 0.50000000e-05} $good]
+write_waveforms error_no_ramp ramp 100 10 {vdd code refok} {{0 1.8 100 1.8} {0 15 100 15} {0 1.8 100 1.8}}

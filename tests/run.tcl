@@ -1,0 +1,321 @@
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set tclsh [info nameofexecutable]
+set pi [expr {acos(-1)}]
+
+# decimals printed for each figure, or {} where only a tolerance applies
+set decimals {
+    transition_v 5 error_mv 2 t??_mv 2 settle_us 2 ramp_us 1 excess_codes 2
+    ppm_per_c 2 change_mv 3 phase_margin_deg 2 unity_gain_hz {}
+}
+
+set misses {}
+if {[file exists tests/misses.txt]} {
+    set channel [open tests/misses.txt r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line ne ""} {
+            lappend misses $line
+        }
+    }
+    close $channel
+}
+
+set passed 0
+set failed 0
+set unlisted 0
+
+proc report {name why} {
+    global misses passed failed unlisted
+    if {$why eq ""} {
+        puts "ok $name"
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss $name"
+        incr failed
+    } else {
+        puts "FAIL $name: $why"
+        incr failed
+        incr unlisted
+    }
+}
+
+# post.tcl as a subprocess, with the sign-off variables set only as given
+proc post {arguments {environment {}}} {
+    global tclsh
+    set saved {}
+    foreach variable {SIGNOFF_DIR LANDS_SAG_WINDOW_US} {
+        if {[info exists ::env($variable)]} {
+            dict set saved $variable $::env($variable)
+            unset ::env($variable)
+        }
+    }
+    foreach {variable value} $environment {
+        set ::env($variable) $value
+    }
+    set status 0
+    if {[catch {exec $tclsh scripts/post.tcl {*}$arguments 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        } else {
+            set status -1
+        }
+    }
+    foreach {variable value} $environment {
+        unset ::env($variable)
+    }
+    foreach {variable value} $saved {
+        set ::env($variable) $value
+    }
+    list $status $output
+}
+
+proc places {name} {
+    global decimals
+    foreach {pattern count} $decimals {
+        if {[string match $pattern $name]} {
+            return $count
+        }
+    }
+    return {}
+}
+
+# Each expected figure is {name value ?tolerance?}. Without a tolerance the
+# printed value must be the exact value rounded to the figure's decimals.
+proc check_figures {output expected} {
+    set lines [split [string trimright $output \n] \n]
+    if {[llength $lines] != [llength $expected]} {
+        return "[llength $lines] lines printed, [llength $expected] expected: [join $lines { | }]"
+    }
+    foreach line $lines want $expected {
+        lassign $want name value tolerance
+        if {![regexp {^([a-z0-9_]+) = (-?[0-9]+(?:\.([0-9]+))?|nan)$} $line -> printed number fraction]} {
+            return "malformed line \"$line\""
+        }
+        if {$printed ne $name} {
+            return "\"$line\" where $name was expected"
+        }
+        if {$value eq "nan" || $number eq "nan"} {
+            if {$value ne $number} {
+                return "\"$line\" where $name = $value was expected"
+            }
+            continue
+        }
+        set count [places $name]
+        if {$count ne "" && [string length $fraction] != $count} {
+            return "\"$line\" should have $count decimals"
+        }
+        if {$tolerance eq ""} {
+            set tolerance [expr {0.5 * 10.0 ** -$count + 1e-9}]
+        }
+        if {abs($number - $value) > $tolerance} {
+            return "\"$line\" where $name = $value was expected"
+        }
+    }
+    return ""
+}
+
+proc expect {name arguments expected {environment {}}} {
+    lassign [post $arguments $environment] status output
+    if {$status != 0} {
+        report $name "exit status $status: $output"
+        return
+    }
+    report $name [check_figures $output $expected]
+}
+
+proc expect_error {name arguments cause {environment {}}} {
+    lassign [post $arguments $environment] status output
+    if {$status != 1} {
+        report $name "exit status $status where 1 was expected: $output"
+    } elseif {![regexp -line "^error: .*$cause" $output]} {
+        report $name "no error line about \"$cause\" in: $output"
+    } elseif {[regexp -line { = } $output]} {
+        report $name "a figure was printed with the error: $output"
+    } else {
+        report $name ""
+    }
+}
+
+# bench and folder of a case, with a bench name that post.tcl refuses if the table is gone
+proc case {name} {
+    set table [lindex [glob -nocomplain tests/cases/$name/*.dat] 0]
+    if {$table eq ""} {
+        return [list no-table tests/cases/$name]
+    }
+    list [file rootname [file tail $table]] tests/cases/$name
+}
+
+proc threshold {k} {
+    expr {1.36 + 0.04 * ($k - 1)}
+}
+
+# transfer and tester
+
+set offsets {4.2 -3.1 6.0 -8.4 1.5 0.0 -2.7 9.3 -5.5 3.3 -1.2 7.7 -6.6 2.4 -0.9}
+set expected {}
+foreach offset $offsets k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    lappend expected [list transition_v [expr {[threshold $k] + $offset / 1000.0}]] [list error_mv $offset]
+}
+expect transfer_offsets [case transfer_offsets] $expected
+
+set expected {{transition_v nan} {error_mv nan}}
+for {set k 2} {$k <= 14} {incr k} {
+    lappend expected [list transition_v [threshold $k]] {error_mv 0.0}
+}
+lappend expected {transition_v nan} {error_mv nan}
+expect transfer_stuck [case transfer_stuck] $expected
+
+# atest offsets before the divider ratio is applied
+set offsets {0.4 -0.8 1.1 -0.3 0.0 0.6 -1.4 0.9 -0.2 0.5 -0.7 1.3 -1.0 0.2 -0.6}
+set expected {}
+foreach offset $offsets k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    lappend expected [list transition_v [expr {[threshold $k] + 3 * $offset / 1000.0}]] \
+        [list error_mv [expr {3 * $offset}]]
+}
+expect tester_ratio [case tester_ratio] $expected
+
+# mismatch, comparator 9 never fires
+
+set offsets {12.5 -7.3 3.9 -15.2 0.8 22.1 -4.4 9.6 nan -11.7 5.5 -2.2 17.3 -8.8 1.1}
+set expected {}
+foreach offset $offsets k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+    set name [format t%02d_mv $k]
+    if {$offset eq "nan"} {
+        lappend expected [list $name nan]
+    } else {
+        lappend expected [list $name [expr {1000.0 * [threshold $k] + $offset}]]
+    }
+}
+expect mismatch_spread [case mismatch_spread] $expected
+
+# ramp
+
+# the first ramp starts at 5 us and is last bad at a glitch at 120 us, the
+# second starts at 300 us and is last bad at 341 us
+expect ramp_two [case ramp_two] {{settle_us 115.01} {settle_us 41.01}}
+expect ramp_low [case ramp_low] {{settle_us 47.01}}
+expect ramp_dead [case ramp_dead] {{settle_us nan}}
+
+# a plateau of exactly 1.40 V has ideal code 2, so code 4 is still good
+expect ramp_threshold [case ramp_threshold] {{settle_us 20.01}}
+
+# startup, ramp end interpolated where vdd comes within 1 mV of the plateau,
+# first ramp regulating at 0.55 V, second with refok low at the end
+
+set finish [expr {10.0 + 10.0 * 1.799 / 1.8}]
+expect startup_ok [case startup_ok] [list \
+    [list ramp_us [expr {$finish - 10.0}]] [list settle_us [expr {45.01 - $finish}]]]
+expect startup_dead [case startup_dead] [list [list ramp_us [expr {$finish - 10.0}]] {settle_us nan}]
+
+expect startup_unregulated [case startup_unregulated] [list \
+    [list ramp_us [expr {$finish - 10.0}]] {settle_us nan} \
+    [list ramp_us [expr {10.0 * (1.799 - 0.6) / 1.2}]] {settle_us nan}]
+
+set first [expr {10.0 + 10.0 * 1.299 / 1.3}]
+set second [expr {300.0 + 1000.0 * (1.979 - 0.6) / 1.38}]
+expect startup_two [case startup_two] [list \
+    [list ramp_us [expr {$first - 10.0}]] [list settle_us [expr {60.01 - $first}]] \
+    [list ramp_us [expr {$second - 300.0}]] [list settle_us [expr {1350.01 - $second}]]]
+expect startup_early [case startup_early] [list [list ramp_us [expr {1000.0 * 1.299 / 1.3}]] {settle_us 0.0}]
+
+# sag
+
+expect sag_five [case sag_five] {{excess_codes 5.0}}
+expect sag_latency [case sag_latency] {{excess_codes 0.0}}
+expect sag_window_override [case sag_latency] {{excess_codes 15.0}} {LANDS_SAG_WINDOW_US 2}
+expect sag_two_13 [case sag_two_13] {{excess_codes 1.0} {excess_codes 3.0}}
+expect sag_two_31 [case sag_two_31] {{excess_codes 3.0} {excess_codes 1.0}}
+
+# tempco, box method over 70 C with a mean of 0.640 V
+
+set box [expr {0.0024 / (0.640 * 70.0) * 1e6}]
+expect tempco_high_first [case tempco_high_first] [list [list ppm_per_c $box]]
+expect tempco_high_last [case tempco_high_last] [list [list ppm_per_c $box]]
+expect tempco_falling [case tempco_falling] [list [list ppm_per_c $box]]
+
+# line, ends between sweep points or just beyond the resistor-limited sweep
+
+expect line_ok [case line_ok] {{change_mv 5.0}}
+expect line_falling [case line_falling] {{change_mv 5.0}}
+expect line_resistor [case line_resistor] {{change_mv 6.2}}
+expect signoff_dir line {{change_mv 5.0}} {SIGNOFF_DIR tests/cases/line_ok}
+
+# loop, one pole at 1 kHz, DC gain 1000 and a pure delay
+
+set unity [expr {1e3 * sqrt(1000.0 ** 2 - 1.0)}]
+foreach {name delay} {loop_pole_delay 100e-9 loop_unstable 500e-9} {
+    set margin [expr {180.0 - atan($unity / 1e3) * 180.0 / $pi - 360.0 * $unity * $delay}]
+    expect $name [case $name] [list [list phase_margin_deg $margin] [list unity_gain_hz $unity 1.0]]
+}
+
+# Without the delay and with a gain of 1500 the unity-gain point falls
+# between sweep points, where only interpolation in log frequency is exact.
+set unity [expr {1e3 * sqrt(1500.0 ** 2 - 1.0)}]
+expect loop_one_pole [case loop_one_pole] [list \
+    [list phase_margin_deg [expr {180.0 - atan($unity / 1e3) * 180.0 / $pi}]] [list unity_gain_hz $unity [expr {1e-4 * $unity}]]]
+
+expect loop_low [case loop_low] {{phase_margin_deg nan} {unity_gain_hz nan}}
+expect loop_never [case loop_never] {{phase_margin_deg nan} {unity_gain_hz nan}}
+
+# unreadable input
+
+foreach {name cause} {
+    error_missing_column "no column code"
+    error_non_numeric "not a number"
+    error_nan_field "not a number"
+    error_ragged "3 fields for 4 columns"
+    error_few_rows "2 data rows"
+    error_header_only "0 data rows"
+    error_empty "is empty"
+    error_no_sweep "does not rise and fall"
+    error_time_backwards "runs backwards"
+    error_no_ramp "no rising ramp"
+    sag_none "never falls below"
+    tempco_two_points "2 data rows"
+    line_short "does not reach 1.98"
+} {
+    expect_error $name [case $name] $cause
+}
+expect_error error_missing_file {line tests/cases/transfer_offsets} "cannot read"
+expect_error error_unknown_bench {noise tests/cases/transfer_offsets} "unknown bench"
+expect_error error_no_folder transfer SIGNOFF_DIR
+expect_error error_usage {} usage
+expect_error error_bad_window [case sag_five] LANDS_SAG_WINDOW_US {LANDS_SAG_WINDOW_US soon}
+
+# committed cases match their generator
+
+proc case_files {folder} {
+    lsort [lmap path [glob -nocomplain -directory $folder */*.dat] {
+        file join [file tail [file dirname $path]] [file tail $path]
+    }]
+}
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lands_cases_[pid]]
+set why ""
+if {[catch {exec $tclsh tests/cases/make_cases.tcl $scratch 2>@1} message]} {
+    set why "make_cases.tcl failed: $message"
+} elseif {[case_files $scratch] ne [case_files tests/cases]} {
+    set why "the generator writes a different set of files"
+} else {
+    foreach file [case_files tests/cases] {
+        if {[contents [file join $scratch $file]] ne [contents [file join tests/cases $file]]} {
+            set why "$file differs from the generator's output"
+            break
+        }
+    }
+}
+file delete -force $scratch
+report cases_current $why
+
+puts "$passed passed, $failed failed"
+exit [expr {$unlisted > 0}]
