@@ -6,7 +6,10 @@ rsupply supply vdd 10
 
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclock clock clk 1k
-rreset vdd rst_n 10k
+* power-on reset of the always-on domain, held low below 1.0 V
+bpor por 0 v = v(vdd) > 1.0 ? v(vdd) : 0
+rpor por rst_n 10k
+cpor rst_n 0 100f
 rtm tm 0 10k
 rrefout refout 0 10k
 ratest atest 0 1g

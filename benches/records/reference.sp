@@ -1,0 +1,29 @@
+LANDS reference alone: Q1 emitter, branch current and tap 15 at 0, 27 and 70 C
+* lands_ref with lands_startup and the 100 nA bias copy into a diode-connected
+* nfet like the one in lands_bias; VDD 1.82 V through 10 ohm.
+.include header.spice
+.include cells.spice
+
+vsupply supply 0 1.82
+rsupply supply vdd 10
+xref vdd 0 pg pg kick ibias refok
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
+xstartup vdd 0 pg tap15 kick lands_startup
+xbias vdd 0 ibias nbias pbias lands_bias
+
+.control
+set num_threads=1
+foreach t 0 27 70
+  option temp=$t
+  op
+  let q1_emitter_v = v(xref.ea)
+  let branch_ua = @m.xref.xm1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+  let tap15_v = v(tap15)
+  echo "temp_c = $t"
+  echo "q1_emitter_v = $&q1_emitter_v"
+  echo "branch_ua = $&branch_ua"
+  echo "tap15_v = $&tap15_v"
+  echo "refok_v = $&v(refok)"
+end
+.endc
+.end
