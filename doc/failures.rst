@@ -61,3 +61,32 @@ CMOS logic in the always-on domain works at 0.6 V, and that domain's
 power-on reset holds it there. The whole-circuit benches that take VDD
 below 1 V (sag and ramp) now drive RST_N from a power-on reset of the
 domain that is released above 1.0 V.
+
+Stale codes in the fast sag
+---------------------------
+
+In the 20 us sag VDD falls by 138 mV/us, and the sag row allows the code to
+trail VDD by the converter's 4 us latency. The first design read 9 codes too
+high at tt (10 at ss_cold). Two causes were found in a step run of the
+whole circuit.
+
+Tap 15 fell by 42 mV while VDD fell, with the mirror gate line tracking VDD
+exactly. The start-up pull-up had ten gates on tap 15 over an n-well at VDD,
+about 0.5 pF of coupling into a 640 kohm node. The pull-up gates now sit on
+VSS and the release device MD is widened (W/L 4/1), so that it outruns the
+pull-up once tap 15 passes about 60% of its value. The droop fell to about
+15 mV and the sag run gave 8 codes.
+
+SENSE trailed VDD/3 by 1.7 us, because the divider's 800 kohm drove the
+fifteen comparator inputs (a pole at 92 kHz), and the comparators took about
+2 us to switch at 80 nA of OTA tail. The divider is now 1.8 Mohm, the
+comparator pair 2/5 in place of 4/5, and the bias copy to lands_bias 200 nA
+in place of 100 nA. The sense pole moved to 305 kHz, the supply current at tt
+rose from 4.8 uA to 6.3 uA, and the sag run gave 3 codes at tt.
+
+The remaining droop of taps 1 and 15 is 2.7% over the 7 us fall, the same
+share on every tap, so it is the branch current. A 3 pF lvt MOS capacitor
+from the mirror gate line to VDD was tried, and it moved tap 15 by less than
+1 mV in the same step run, so the loss is the mirrors' drain-voltage
+dependence, which the loop corrects only at its 19 kHz crossover. The
+capacitor was not kept, and the row stays open with its best figure.

@@ -1,7 +1,3 @@
-# Runs a record deck of benches/records on the schematic netlists at one
-# process, resistor corner and temperature, and prints the figures that the
-# deck echoes. Usage: tclsh scripts/records.tcl DECK PROCESS RES TEMP CELL...
-# A missing netlist, an ngspice failure or a deck that echoes no figure fails.
 lassign $argv deck process res temp
 set cells [lrange $argv 4 end]
 if {[llength $cells] == 0} {
@@ -15,6 +11,7 @@ set name [file rootname [file tail $deck]]
 set folder build/records/${name}_${process}_${res}_$temp
 file mkdir $folder
 
+# corner header
 set header [open $folder/header.spice w]
 puts $header "* $process, resistors and capacitors $res, $temp C"
 puts $header ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0"
@@ -30,6 +27,7 @@ puts $header ".include $kit/rescap/${rescap}__lin.spice"
 puts $header ".temp $temp"
 close $header
 
+# schematic netlists
 set netlist [open $folder/cells.spice w]
 foreach cell $cells {
     set channel [open build/xschem/$cell.spice r]

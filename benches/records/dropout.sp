@@ -1,7 +1,5 @@
 LANDS reference drop-out: tap 15 against VDD from 1.2 V to 1.45 V and at 1.8 V
-* lands_ref with lands_startup and lands_bias, the supply swept at DC through
-* 10 ohm. The design rule is that tap 15 at 1.3 V stays within 0.2 % of its
-* value at 1.8 V; shift_1v3_pct is that difference.
+* tap 15 at 1.3 V must stay within 0.2 % of its value at 1.8 V
 .include header.spice
 .include cells.spice
 

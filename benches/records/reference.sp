@@ -1,6 +1,4 @@
 LANDS reference alone: Q1 emitter, branch current and tap 15 at 0, 27 and 70 C
-* lands_ref with lands_startup and the 100 nA bias copy into a diode-connected
-* nfet like the one in lands_bias; VDD 1.82 V through 10 ohm.
 .include header.spice
 .include cells.spice
 

@@ -1,6 +1,3 @@
-# Runs the encoder under d_cosim in ngspice and checks the port order of the
-# cosimulated vectors against known codes. Fails on a missing image, a crash
-# or a missing figure.
 set here [file dirname [file normalize [info script]]]
 cd $here
 if {![file exists ../../build/lands_encoder.vvp]} {

@@ -1,8 +1,6 @@
 LANDS encoder under d_cosim: port order of the cosimulated vectors
-* THERM1..THERM3 high and THERM4..THERM15 low must read code 3 (binary
-* 0011); a reversed output vector reads 12, a reversed input vector never
-* sees the clock and reads 0. REFOK falls at 20 us (code 0 two to three
-* clocks later) and RST_N falls at 30 us (code 0 at once).
+* three comparators high reads 3; a reversed output vector would read 12
+* and a reversed input vector never sees the clock
 vhi hi 0 1.8
 vlo lo 0 0
 vclock clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
