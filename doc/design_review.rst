@@ -92,3 +92,9 @@ the specification was eased.
      - Each threshold fitted at its own VDD, crossings interpolated, sweep
        of 1 mV/us near each transition, 4 mV budget.
      - The model row, not built yet.
+
+After the review, the divider was lowered to 1.8 Mohm (1 uA at 1.82 V) and
+the comparator bias doubled, to shorten the sense and comparator delay in
+fast supply sags. The analog supply current at tt is now 6.25 uA against
+the 5.9 uA of the reviewed plan and the 8 uA limit. This change has not yet
+had a review of its own.
