@@ -1,4 +1,4 @@
-* lands_cmp: output levels and input offset at tap 1 and tap 15
+LANDS comparator: output levels and input offset at tap 1 and tap 15
 
 .param tap1=0.4533 tap8=0.5467 tap15=0.640 swing=20m
 .param tstart=10u tramp=120u thold=20u
@@ -6,7 +6,7 @@
 * supply and the reference's bias copy
 vsup supply 0 {vdd}
 rsup supply vdd 10
-ibias vdd ibias 100n
+ibias vdd ibias 200n
 xbias vdd 0 ibias nbias pbias lands_bias
 cnbias nbias 0 50f
 cpbias pbias 0 50f
@@ -16,7 +16,7 @@ vtap1 tap1 0 {tap1}
 rtap1 tap1 inm1 150k
 vsense1 sense1 0 pwl(0 {tap1-swing} {tstart} {tap1-swing} {tstart+tramp} {tap1+swing}
 + {tstart+tramp+thold} {tap1+swing} {tstart+2*tramp+thold} {tap1-swing})
-rsense1 sense1 inp1 800k
+rsense1 sense1 inp1 400k
 csense1 inp1 0 0.2p
 x1 vdd 0 inp1 inm1 nbias pbias out1 lands_cmp
 cout1 out1 0 6.68f
@@ -25,7 +25,7 @@ vtap15 tap15 0 {tap15}
 rtap15 tap15 inm15 150k
 vsense15 sense15 0 pwl(0 {tap15-swing} {tstart} {tap15-swing} {tstart+tramp} {tap15+swing}
 + {tstart+tramp+thold} {tap15+swing} {tstart+2*tramp+thold} {tap15-swing})
-rsense15 sense15 inp15 800k
+rsense15 sense15 inp15 400k
 csense15 inp15 0 0.2p
 x15 vdd 0 inp15 inm15 nbias pbias out15 lands_cmp
 cout15 out15 0 6.68f

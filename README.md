@@ -77,10 +77,10 @@ reference that has dropped out never reports a good supply.
 
 | Cell | Entry | Contents |
 |---|---|---|
-| lands_ref | xschem | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 100 nA bias copy, regulation detector |
+| lands_ref | xschem | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 200 nA bias copy, regulation detector |
 | lands_startup | xschem | Kicks the mirror gate line low until tap 15 rises |
-| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 100 nA copy |
-| lands_div | xschem | Three equal res_high_po legs of 1.2 Mohm |
+| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 200 nA copy |
+| lands_div | xschem | Three equal res_high_po legs of 0.6 Mohm, 1 uA at 1.82 V |
 | lands_mux | xschem | lvt transmission gates with their own gates and inverters for TM and REFOUT |
 | lands_cmp | xschem | Five-transistor OTA with a subthreshold nfet_01v8_lvt pair, two current-starved stages tripping from the VDD side, output inverter |
 | lands_analog | SPICE | Analog top with fifteen comparators and estimated wire loads |
@@ -88,7 +88,7 @@ reference that has dropped out never reports a good supply.
 
 The schematics are written by xschem/generate.tcl and committed beside it.
 Every resistor is res_high_po_0p69, one unit 0.69 um by 27.2 um (the
-divider uses 81.6 um segments).
+divider uses 40.8 um segments).
 
 ## Running
 
