@@ -1,6 +1,8 @@
 `timescale 1ns / 1ns
 
-module lands_encoder (
+module lands_encoder #(
+    parameter int HOLD_CYCLES = 48
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        REFOK,
@@ -8,37 +10,50 @@ module lands_encoder (
     output logic [3:0]  CODE
 );
 
-    logic [15:1] therm_meta, therm_sync;
-    logic        refok_meta, refok_sync;
-    logic [3:0]  ones;
+    localparam int HOLD_BITS = $clog2(HOLD_CYCLES + 1);
 
-    // two-flop synchronisers
+    logic [15:1]          therm_sample;
+    logic                 refok_sample;
+    logic [HOLD_BITS-1:0] hold;
+    logic                 ready;
+    logic [3:0]           ones;
+
+    // One sampling flop is enough at 1 MHz: it has about a microsecond to
+    // resolve, and a second stage would add a cycle to the sag latency.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            therm_meta <= '0;
-            therm_sync <= '0;
-            refok_meta <= 1'b0;
-            refok_sync <= 1'b0;
+            therm_sample <= '0;
+            refok_sample <= 1'b0;
         end else begin
-            therm_meta <= THERM;
-            therm_sync <= therm_meta;
-            refok_meta <= REFOK;
-            refok_sync <= refok_meta;
+            therm_sample <= THERM;
+            refok_sample <= REFOK;
         end
     end
+
+    // hold-off after REFOK rises
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            hold <= '0;
+        else if (!refok_sample)
+            hold <= '0;
+        else if (hold != HOLD_BITS'(HOLD_CYCLES))
+            hold <= hold + 1'b1;
+    end
+
+    assign ready = refok_sample && hold == HOLD_BITS'(HOLD_CYCLES);
 
     // a ones count absorbs any bubble in the thermometer
     always_comb begin
         ones = 4'd0;
         for (int k = 1; k <= 15; k++)
-            ones = ones + 4'(therm_sync[k]);
+            ones = ones + 4'(therm_sample[k]);
     end
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
             CODE <= 4'd0;
         else
-            CODE <= refok_sync ? ones : 4'd0;
+            CODE <= ready ? ones : 4'd0;
     end
 
 endmodule

@@ -3,13 +3,13 @@
 + THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 EAO PG
 
 * reference, start-up and comparator bias
-xref VDD VSS EAO PG KICK IBIAS REFOK
+xref VDD VSS EAO PG KICK SUPPLYLOW IBIAS REFOK
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 lands_ref
 xstartup VDD VSS PG TAP15 KICK lands_startup
 xbias VDD VSS IBIAS NBIAS PBIAS lands_bias
 
 * sense path
-xdiv VDD VSS DIV lands_div
+xdiv VDD VSS DIV DIVLOW lands_div
 xmux VDD VSS TM REFOUT DIV ATEST TAP15 SENSE lands_mux
 
 * comparators
@@ -29,12 +29,18 @@ xcmp13 VDD VSS SENSE TAP13 NBIAS PBIAS THERM13 lands_cmp
 xcmp14 VDD VSS SENSE TAP14 NBIAS PBIAS THERM14 lands_cmp
 xcmp15 VDD VSS SENSE TAP15 NBIAS PBIAS THERM15 lands_cmp
 
+* supply monitor for refok, high below 1.166 V; an unbiased comparator reads
+* high too, so refok waits for the comparator bias
+xcmplow VDD VSS TAP1 DIVLOW NBIAS PBIAS SUPPLYLOW lands_cmp
+
 * wire loads, a row of 15 comparators at 20 um pitch
 csense SENSE VSS 60f
 cnbias NBIAS VSS 50f
 cpbias PBIAS VSS 50f
 cibias IBIAS VSS 20f
-ctap1 TAP1 VSS 40f
+ctap1 TAP1 VSS 45f
+cdivlow DIVLOW VSS 10f
+csupplylow SUPPLYLOW VSS 5f
 ctap2 TAP2 VSS 40f
 ctap3 TAP3 VSS 40f
 ctap4 TAP4 VSS 40f

@@ -4,7 +4,7 @@ LANDS reference alone: Q1 emitter, branch current and tap 15 at 0, 27 and 70 C
 
 vsupply supply 0 1.82
 rsupply supply vdd 10
-xref vdd 0 pg pg kick ibias refok
+xref vdd 0 pg pg kick 0 ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
 xstartup vdd 0 pg tap15 kick lands_startup
 xbias vdd 0 ibias nbias pbias lands_bias

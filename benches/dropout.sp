@@ -1,0 +1,28 @@
+LANDS drop-out: analog top with VDD swept down from 1.5 V to 0.7 V
+.include $ROOT/spice/lands_analog.spice
+
+vsupply supply 0 1.5
+rsupply supply vdd 10
+rtm tm 0 10k
+rrefout refout 0 10k
+ratest atest 0 1g
+xana vdd 0 tm refout atest refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
+
+.control
+set num_threads=1
+save v(vdd) v(xana.xcore.tap15) v(refok) v(xana.xcore.xref.va) v(xana.xcore.xref.vb) v(xana.xcore.supplylow) v(xana.xcore.xref.oklow) v(xana.xcore.xref.okhigh)
+dc vsupply 1.5 0.7 -5m
+let vdd = v(vdd)
+let tap15 = v(xana.xcore.tap15)
+let refok = v(refok)
+let error_mv = (v(xana.xcore.xref.va) - v(xana.xcore.xref.vb))*1000
+set wr_singlescale
+set wr_vecnames
+let supplylow = v(xana.xcore.supplylow)
+let oklow = v(xana.xcore.xref.oklow)
+let okhigh = v(xana.xcore.xref.okhigh)
+wrdata dropout.dat vdd tap15 refok error_mv supplylow oklow okhigh
+.endc
+.end
