@@ -71,15 +71,17 @@ the specification was eased.
      - moderate
      - The kick is held by the tap 15 voltage until it is near 60 % of its
        regulated value, and acts at DC.
-     - The startup bench at every corner; the 30-seed start-up run is not
-       built yet.
+     - The startup bench at every corner, and the startup_mismatch row
+       (30 fixed-seed samples at tt). The 30-seed runs at ss_cold and
+       ff_hot that print the current at release are not built yet.
    * - R7
      - The mismatch budget left out the amplifier load and the PTAT gain of
        an M1 to M2 mismatch, summing 24 to 26 mV against 30 mV.
      - moderate
      - Loads at mirror density with 320 um2 a side, mirrors of 400 um2,
        resistor units 0.69 um wide.
-     - The mismatch rows; the per-device sensitivity run is not built yet.
+     - The mismatch rows. The per-device sensitivity run is not built yet
+       and stands in signoff/pending.
    * - R8
      - The corner budget omitted centring and sweep lag and summed to 71 mV.
      - moderate
@@ -95,6 +97,137 @@ the specification was eased.
 
 After the review, the divider was lowered to 1.8 Mohm (1 uA at 1.82 V) and
 the comparator bias doubled, to shorten the sense and comparator delay in
-fast supply sags. The analog supply current at tt is now 6.25 uA against
-the 5.9 uA of the reviewed plan and the 8 uA limit. This change has not yet
-had a review of its own.
+fast supply sags. This change has not had a review of its own.
+
+First whole circuit
+-------------------
+
+The first whole circuit was reviewed from its netlists, benches,
+measurements and logs, with mutations of the measurement code and extra
+whole-circuit runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A 10 us power-up to 1.3 V read code 15 for several cycles at tt and
+       ss_cold, because REFOK rose before the comparator bias and the taps
+       had settled and the reference overshot.
+     - serious
+     - REFOK needs the loop inside a regulation window of about 3.5 mV
+       between the amplifier inputs in both directions, and a sixteenth
+       comparator on the same bias lines to read the supply above 1.166 V
+       (an unbiased comparator reads a low supply). The encoder holds the
+       code at 0 until the sampled REFOK has been high for 48 cycles.
+     - The excess_ramp, sag and brownout rows (code minus the ideal code
+       of the last 4 us, every instant, at most 2).
+   * - L2
+     - REFOK fell only when tap 15 was 12 % low, and never at ff_hot, where
+       tap 15 sags through M3's drain headroom while the loop still
+       regulates.
+     - serious
+     - The supply comparator trips at 1.166 V, above the drop-out of every
+       corner (0.87 to 0.98 V), and the window catches a loop that loses
+       gain below that.
+     - The dropout_vdd and dropout_refok rows of the drop-out bench.
+   * - L3
+     - The comparator tail had 25 to 29 mV of drain voltage against 41 mV
+       of saturation voltage at tap 1, ss_cold, 1.36 V.
+     - serious
+     - See the comparator's sizes in its schematic.
+     - The cmp_tail row at 1.36 V.
+   * - L4
+     - Three clock cycles plus the sense and comparator delay exceeded the
+       sag row's 4 us window.
+     - serious
+     - One sampling flop in place of two. At 1 MHz the flop has about
+       990 ns to resolve against a clock-to-output time of about 2 ns at
+       the slow corner, so a second stage adds a cycle and no measurable
+       safety. The latency is two cycles plus the analog delay.
+     - The sag row, with its 4 us window and every instant judged.
+   * - L5
+     - An input inside the bridge's undefined band carried X to CODE.
+     - serious
+     - Every whole-circuit bench uses one harness whose bridges switch at
+       half the supply with no undefined band.
+     - The transfer benches and the cosimulation test with an input edge
+       on a clock edge.
+   * - L6
+     - With ATEST at VDD, off pfet switches leaked into TAP15 and SENSE and
+       moved threshold 15 by 1.57 mV at ff_hot.
+     - serious
+     - T switches with their middle nodes clamped to VSS in normal mode.
+     - The mux leakage record run at ff_hot (``make records``) and the
+       atest row.
+   * - L7
+     - 13 of 41 single-line changes of the measurement code survived the
+       tests, and the cosimulation test checked only code 3.
+     - moderate
+     - Cases on both sides of each window, band and limit, and codes that
+       tell every bit apart.
+     - ``make test``; misses are listed in tests/misses.txt.
+   * - L8
+     - The loop margin took the first 0 dB crossing, so a second crossing
+       with 8.6 degrees of margin read 95.7 degrees.
+     - moderate
+     - The smallest margin over every crossing.
+     - The loop cases of ``make test``, worst crossing first and last.
+   * - L9
+     - The current bench had no clock or encoder, the comparator bench fed
+       its taps through 150 kohm, and the loop bench's floor margin was a
+       formula.
+     - moderate
+     - The current bench converts with the encoder running, the
+       comparator bench takes its taps from a res_high_po string, and the
+       drop-out bench replaces the floor formula.
+     - The current, cmp and dropout rows.
+   * - L10
+     - Documents named runs that did not exist, and an environment variable
+       could widen the sag window of a gating row.
+     - moderate
+     - Documents corrected, unbuilt runs listed in signoff/pending, the
+       variable removed.
+     - This table and signoff/pending.
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The benches' power-on reset held RST_N low below 1.0 V, where the
+       core's drop-out lies, so a REFOK that never falls passed every
+       excess-code figure.
+     - serious
+     - RST_N low below 1.0 V is an assumption stated with the pins. The
+       brown-out bench keeps RST_N high through a sag to 0.9 V and a 10 us
+       recovery to 1.98 V.
+     - The brownout row.
+   * - P2
+     - A T switch with its middle node at VDD keeps the leak of L6, and the
+       atest bench cancelled the leak of REFOUT mode by taking its
+       reference in that mode.
+     - serious
+     - Middle nodes clamped to VSS, and the atest reference taken with TM
+       and REFOUT low.
+     - The atest row and the mux leakage record run.
+
+The hold-off count comes from the startup bench at the three corners. The
+last rise of REFOK after a supply ramp or sag is followed by up to 33 us
+(tt, 1.98 V, after a sag to 0 V) before tap 15 stays within 1 % of its
+final value, so 48 cycles cover it with 15 us to spare. The code then
+appears at most 107 us after the start of a 10 us ramp (ramp bench,
+ss_cold, 1.98 V), within the ramp row's 150 us.
