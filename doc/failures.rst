@@ -90,3 +90,36 @@ from the mirror gate line to VDD was tried, and it moved tap 15 by less than
 1 mV in the same step run, so the loss is the mirrors' drain-voltage
 dependence, which the loop corrects only at its 19 kHz crossover. The
 capacitor was not kept, and the row stays open with its best figure.
+
+Code 15 during power-up
+-----------------------
+
+REFOK came from one detector pair with a 10 mV built-in offset, so it rose
+as soon as the loop current was near its value. At power-up the comparator
+bias and the taps were still settling and the reference overshot, and a
+10 us ramp to 1.3 V read code 15 for several cycles (ramp bench, tt and
+ss_cold). REFOK now needs the amplifier inputs inside a window of about
+3.5 mV in both directions and a supply comparator on the comparators' own
+bias lines, and the encoder holds the code at 0 for 48 cycles after the
+sampled REFOK rises. The excess codes of the ramp bench are 0 at tt,
+ss_cold and ff_hot.
+
+REFOK blind to the mirror headroom at ff_hot
+--------------------------------------------
+
+In a DC sweep of the analog top at ff_hot, tap 15 was 1.4 % low at 0.9 V
+while the amplifier inputs differed by only 0.13 mV. M3 drives Rref at
+0.64 V, above the emitters at 0.58 V when hot, so it leaves saturation
+first and the loop cannot see it. No detector on the loop error can catch
+this. A sixteenth comparator now compares tap 1 with a divider tap at 35 of
+90 segments and holds REFOK low below 1.166 V, above the drop-out of every
+corner (0.87 to 0.98 V in the drop-out bench).
+
+Sag latency
+-----------
+
+With two synchroniser flops and the registered code, the converter trailed
+VDD by three cycles plus the analog delay, and the 20 us sag read up to
+4 codes above ideal (ss_cold). One sampling flop per input brought the
+latency to two cycles plus the analog delay, and the sag bench now reads
+1 code at tt and ss_cold, judged at every instant of both sags.
