@@ -12,17 +12,13 @@ xana vdd 0 tm refout atest refok
 
 .control
 set num_threads=1
-save v(vdd) v(xana.xcore.tap15) v(refok) v(xana.xcore.xref.va) v(xana.xcore.xref.vb) v(xana.xcore.supplylow) v(xana.xcore.xref.oklow) v(xana.xcore.xref.okhigh)
+save v(vdd) v(xana.xcore.tap15) v(refok)
 dc vsupply 1.5 0.7 -5m
 let vdd = v(vdd)
 let tap15 = v(xana.xcore.tap15)
 let refok = v(refok)
-let error_mv = (v(xana.xcore.xref.va) - v(xana.xcore.xref.vb))*1000
 set wr_singlescale
 set wr_vecnames
-let supplylow = v(xana.xcore.supplylow)
-let oklow = v(xana.xcore.xref.oklow)
-let okhigh = v(xana.xcore.xref.okhigh)
-wrdata dropout.dat vdd tap15 refok error_mv supplylow oklow okhigh
+wrdata dropout.dat vdd tap15 refok
 .endc
 .end

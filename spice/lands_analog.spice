@@ -33,7 +33,8 @@ xcmp15 VDD VSS SENSE TAP15 NBIAS PBIAS THERM15 lands_cmp
 * high too, so refok waits for the comparator bias
 xcmplow VDD VSS TAP1 DIVLOW NBIAS PBIAS SUPPLYLOW lands_cmp
 
-* wire loads, a row of 15 comparators at 20 um pitch
+* wire loads between the blocks, a row of 15 comparators at 20 um pitch;
+* the extracted core carries its own wiring inside lands_ref
 csense SENSE VSS 60f
 cnbias NBIAS VSS 50f
 cpbias PBIAS VSS 50f
