@@ -18,9 +18,7 @@ iprobe 0 eao dc 0 ac 1
 set num_threads=1
 op
 let tail = v(xana.xref.tail)
-let floor_margin = (v(pg) - tail - 0.1)*1000
 let tail_mv = tail*1000
-echo "floor_margin_mv = $&floor_margin"
 echo "tail_mv = $&tail_mv"
 
 * current injection, then voltage injection
