@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    variable benches {transfer tester mismatch ramp startup sag tempco line loop}
+    variable benches {transfer tester mismatch ramp startup sag brownout dropout tempco line loop}
 
     # converter thresholds
     variable first_threshold 1.36
@@ -28,16 +28,15 @@ namespace eval measure {
     # three clock cycles of encoder latency plus one for the comparators, at 1 MHz
     variable sag_window 4e-6
 
+    # drop-out, as fractions of tap15 at the top of the sweep
+    variable dropout_figure 0.01
+    variable dropout_refok 0.02
+
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 proc measure::fail {message} {
     return -code error -errorcode {MEASURE INPUT} $message
-}
-
-proc measure::is_number {text} {
-    variable number_pattern
-    regexp $number_pattern $text
 }
 
 # table input
@@ -344,7 +343,7 @@ proc measure::ramp {table} {
         }
         lappend figures settle_us $settle 2
     }
-    return $figures
+    concat $figures [excess_codes $table]
 }
 
 # first time the values come within band of target, interpolated at the band edge
@@ -413,49 +412,47 @@ proc measure::startup {table} {
 
 # supply sags
 
-# The supply maximum over the trailing window comes from a monotonic queue of
-# sample indices, to keep long transients linear in time.
-proc measure::sag {table {window ""}} {
-    variable sag_window
+proc measure::need_sag {table vdd} {
     variable first_threshold
-    if {$window eq ""} {
-        set window $sag_window
+    set above 0
+    foreach volts $vdd {
+        if {$volts >= $first_threshold} {
+            set above 1
+        } elseif {$above} {
+            return
+        }
     }
-    need_rows $table 2
+    fail "vdd in [dict get $table path] never falls below $first_threshold V"
+}
+
+# Every sample is judged against the highest supply over the trailing window,
+# with the supply at the window's left edge interpolated between samples. The
+# maximum comes from a monotonic queue of sample indices, to keep long
+# transients linear in time.
+proc measure::excess_codes {table} {
+    variable sag_window
     set time [time_column $table]
     set vdd [column $table vdd]
     set code [column $table code]
 
-    set figures {}
     set head 0
     set tail 0
     set left 0
-    set inside 0
-    set worst 0
+    set worst ""
     set count [llength $vdd]
     for {set i 0} {$i < $count} {incr i} {
         set volts [lindex $vdd $i]
-
-        # window maximum
         while {$tail > $head && [lindex $vdd $queue([expr {$tail - 1}])] <= $volts} {
             incr tail -1
         }
         set queue($tail) $i
         incr tail
-        set from [expr {[lindex $time $i] - $window}]
+        set from [expr {[lindex $time $i] - $sag_window}]
         while {[lindex $time $left] < $from} {
             incr left
         }
         while {$queue($head) < $left} {
             incr head
-        }
-
-        if {$volts >= $first_threshold} {
-            if {$inside} {
-                lappend figures excess_codes $worst 2
-                set inside 0
-            }
-            continue
         }
 
         set highest [lindex $vdd $queue($head)]
@@ -468,18 +465,22 @@ proc measure::sag {table {window ""}} {
             }
         }
         set excess [expr {[lindex $code $i] - [ideal $highest]}]
-        if {!$inside || $excess > $worst} {
+        if {$worst eq "" || $excess > $worst} {
             set worst $excess
         }
-        set inside 1
     }
-    if {$inside} {
-        lappend figures excess_codes $worst 2
-    }
-    if {[llength $figures] == 0} {
-        fail "vdd in [dict get $table path] never falls below $first_threshold V"
-    }
-    return $figures
+    list excess_codes $worst 2
+}
+
+proc measure::sag {table} {
+    need_rows $table 2
+    need_sag $table [column $table vdd]
+    excess_codes $table
+}
+
+# a sag to 0.9 V with the reset never asserted
+proc measure::brownout {table} {
+    sag $table
 }
 
 # reference
@@ -542,6 +543,52 @@ proc measure::line {table} {
     list change_mv [expr {($high - $low) * 1000.0}] 3
 }
 
+# supply at which values minus level first reach zero going down from the
+# top, interpolated, or nan where they start at or below it or never get there
+proc measure::fall_point {vdd values levels} {
+    set signal [lmap value $values level $levels {expr {$value - $level}}]
+    if {[lindex $signal 0] <= 0} {
+        return nan
+    }
+    set position [crossing $signal 0.0 fall 0 [expr {[llength $signal] - 1}]]
+    if {![known $position]} {
+        return nan
+    }
+    at $vdd $position
+}
+
+# The sweep is read from its highest supply down, whatever the row order. A
+# tap outside the regulation band at the top gives no figures, because its
+# shape would say nothing about drop-out.
+proc measure::dropout {table} {
+    variable regulated_tap
+    variable regulation_band
+    variable dropout_figure
+    variable dropout_refok
+    need_rows $table 2
+    set points [lsort -real -decreasing -index 0 [lmap volts [column $table vdd] \
+        tap [column $table tap15] ok [column $table refok] {list $volts $tap $ok}]]
+    set vdd [lmap point $points {lindex $point 0}]
+    set tap [lmap point $points {lindex $point 1}]
+    set refok [lmap point $points {lindex $point 2}]
+    if {[lindex $vdd 0] == [lindex $vdd end]} {
+        fail "vdd in [dict get $table path] does not sweep"
+    }
+
+    set top [lindex $tap 0]
+    if {abs($top - $regulated_tap) > $regulation_band} {
+        return {vdd_1pct_v nan 4 refok_margin_mv nan 2}
+    }
+    set one [fall_point $vdd $tap [lmap volts $vdd {expr {(1.0 - $dropout_figure) * $top}}]]
+    set two [fall_point $vdd $tap [lmap volts $vdd {expr {(1.0 - $dropout_refok) * $top}}]]
+    set low [fall_point $vdd $refok [lmap volts $vdd {expr {$volts / 2.0}}]]
+    set margin nan
+    if {[known $two] && [known $low]} {
+        set margin [expr {1000.0 * ($low - $two)}]
+    }
+    list vdd_1pct_v $one 4 refok_margin_mv $margin 2
+}
+
 proc measure::loop {table} {
     need_rows $table 2
     set frequency [column $table frequency]
@@ -555,6 +602,8 @@ proc measure::loop {table} {
         set previous $hertz
     }
 
+    set decades [lmap hertz $frequency {expr {log10($hertz)}}]
+
     # phase unwrapped from the first point
     set unwrapped [list [lindex $phase 0]]
     for {set i 1} {$i < [llength $phase]} {incr i} {
@@ -563,17 +612,27 @@ proc measure::loop {table} {
         lappend unwrapped [expr {[lindex $unwrapped end] + $step}]
     }
 
-    set none {phase_margin_deg nan 2 unity_gain_hz nan g}
     if {[lindex $gain 0] < 0} {
-        return $none
+        return {phase_margin_deg nan 2 unity_gain_hz nan g}
     }
-    set position [crossing $gain 0.0 fall 0 [expr {[llength $gain] - 1}]]
-    if {![known $position]} {
-        return $none
+
+    # worst margin over every 0 dB crossing, falling or rising
+    set margin nan
+    set unity nan
+    for {set i 0} {$i < [llength $gain] - 1} {incr i} {
+        set before [lindex $gain $i]
+        set after [lindex $gain $i+1]
+        if {!(($before > 0 && $after <= 0) || ($before < 0 && $after >= 0))} {
+            continue
+        }
+        set position [expr {$i + $before / double($before - $after)}]
+        set here [expr {180.0 + [at $unwrapped $position]}]
+        if {![known $margin] || $here < $margin} {
+            set margin $here
+            set unity [expr {10.0 ** [at $decades $position]}]
+        }
     }
-    set decades [lmap hertz $frequency {expr {log10($hertz)}}]
-    set unity [expr {10.0 ** [at $decades $position]}]
-    list phase_margin_deg [expr {180.0 + [at $unwrapped $position]}] 2 unity_gain_hz $unity g
+    list phase_margin_deg $margin 2 unity_gain_hz $unity g
 }
 
 # output

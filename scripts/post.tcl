@@ -15,19 +15,9 @@ proc main {arguments} {
         set folder $::env(SIGNOFF_DIR)
     }
 
-    # sag window override, in microseconds
-    set options {}
-    if {$bench eq "sag" && [info exists ::env(LANDS_SAG_WINDOW_US)]} {
-        set window $::env(LANDS_SAG_WINDOW_US)
-        if {![measure::is_number $window] || $window <= 0} {
-            measure::fail "LANDS_SAG_WINDOW_US must be a positive number of microseconds, not \"$window\""
-        }
-        lappend options [expr {$window * 1e-6}]
-    }
-
     set table [measure::read_table [file join $folder $bench.dat]]
     set lines {}
-    foreach {name value digits} [measure::$bench $table {*}$options] {
+    foreach {name value digits} [measure::$bench $table] {
         lappend lines "$name = [measure::format_value $value $digits]"
     }
     puts [join $lines \n]

@@ -5,10 +5,11 @@ cd $root
 set tclsh [info nameofexecutable]
 set pi [expr {acos(-1)}]
 
-# decimals printed for each figure, or {} where only a tolerance applies
+# decimals printed for each figure, or g for six significant digits
 set decimals {
     transition_v 5 error_mv 2 t??_mv 2 settle_us 2 ramp_us 1 excess_codes 2
-    ppm_per_c 2 change_mv 3 phase_margin_deg 2 unity_gain_hz {}
+    ppm_per_c 2 change_mv 3 phase_margin_deg 2 unity_gain_hz g
+    vdd_1pct_v 4 refok_margin_mv 2
 }
 
 set misses {}
@@ -46,7 +47,7 @@ proc report {name why} {
 proc post {arguments {environment {}}} {
     global tclsh
     set saved {}
-    foreach variable {SIGNOFF_DIR LANDS_SAG_WINDOW_US} {
+    foreach variable {SIGNOFF_DIR} {
         if {[info exists ::env($variable)]} {
             dict set saved $variable $::env($variable)
             unset ::env($variable)
@@ -55,8 +56,9 @@ proc post {arguments {environment {}}} {
     foreach {variable value} $environment {
         set ::env($variable) $value
     }
+    # a measurement that hangs fails its case (timeout exits 124)
     set status 0
-    if {[catch {exec $tclsh scripts/post.tcl {*}$arguments 2>@1} output options]} {
+    if {[catch {exec timeout 60 $tclsh scripts/post.tcl {*}$arguments 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             set status [lindex $code 2]
@@ -81,7 +83,7 @@ proc places {name} {
             return $count
         }
     }
-    return {}
+    error "no decimals listed for $name"
 }
 
 # Each expected figure is {name value ?tolerance?}. Without a tolerance the
@@ -99,6 +101,9 @@ proc check_figures {output expected} {
         if {$printed ne $name} {
             return "\"$line\" where $name was expected"
         }
+        if {[regexp {^-0\.?0*$} $number]} {
+            return "\"$line\" prints a zero with a sign"
+        }
         if {$value eq "nan" || $number eq "nan"} {
             if {$value ne $number} {
                 return "\"$line\" where $name = $value was expected"
@@ -106,7 +111,13 @@ proc check_figures {output expected} {
             continue
         }
         set count [places $name]
-        if {$count ne "" && [string length $fraction] != $count} {
+        if {$count eq "g"} {
+            set count 0
+            if {$value != 0} {
+                set count [expr {max(0, 5 - int(floor(log10(abs($value)))))}]
+            }
+        }
+        if {[string length $fraction] != $count} {
             return "\"$line\" should have $count decimals"
         }
         if {$tolerance eq ""} {
@@ -179,9 +190,9 @@ foreach offset $offsets k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
 }
 expect tester_ratio [case tester_ratio] $expected
 
-# mismatch, comparator 9 never fires
+# mismatch, comparator 9 never fires and comparator 10 never returns
 
-set offsets {12.5 -7.3 3.9 -15.2 0.8 22.1 -4.4 9.6 nan -11.7 5.5 -2.2 17.3 -8.8 1.1}
+set offsets {12.5 -7.3 3.9 -15.2 0.8 22.1 -4.4 9.6 nan nan 5.5 -2.2 17.3 -8.8 1.1}
 set expected {}
 foreach offset $offsets k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
     set name [format t%02d_mv $k]
@@ -195,14 +206,27 @@ expect mismatch_spread [case mismatch_spread] $expected
 
 # ramp
 
-# the first ramp starts at 5 us and is last bad at a glitch at 120 us, the
-# second starts at 300 us and is last bad at 341 us
-expect ramp_two [case ramp_two] {{settle_us 115.01} {settle_us 41.01}}
-expect ramp_low [case ramp_low] {{settle_us 47.01}}
-expect ramp_dead [case ramp_dead] {{settle_us nan}}
+# The first ramp starts at 5 us and is last bad at a glitch at 120 us, the
+# second starts at 300 us and is last bad at 341 us. Code 8 at 12.01 us, with
+# vdd at 1.388 V, is 7 above ideal.
+expect ramp_two [case ramp_two] {{settle_us 115.01} {settle_us 41.01} {excess_codes 7.0}}
+expect ramp_low [case ramp_low] {{settle_us 47.01} {excess_codes 0.0}}
+expect ramp_dead [case ramp_dead] {{settle_us nan} {excess_codes 0.0}}
 
 # a plateau of exactly 1.40 V has ideal code 2, so code 4 is still good
-expect ramp_threshold [case ramp_threshold] {{settle_us 20.01}}
+expect ramp_threshold [case ramp_threshold] {{settle_us 20.01} {excess_codes 2.0}}
+
+# a code below ideal all along gives a negative figure, here -1 at the
+# first sample only
+expect ramp_under [case ramp_under] {{settle_us 50.01} {excess_codes -1.0}}
+
+# the ramp starts at the last sample within 5 mV of its minimum, 6 us on a
+# foot that reaches 5.3 mV at 8 us and 2.7 mV at 6 us
+expect ramp_foot [case ramp_foot] {{settle_us 54.01} {excess_codes 0.0}}
+
+# A 40 mV dip stays inside its ramp, and 80 mV dips start new ones at 220 us
+# and 260 us. REFOK sits at 1.80 V, above half the plateau.
+expect ramp_dips [case ramp_dips] {{settle_us 50.01} {settle_us 15.01} {settle_us 0.0} {excess_codes 1.0}}
 
 # startup, ramp end interpolated where vdd comes within 1 mV of the plateau,
 # first ramp regulating at 0.55 V, second with refok low at the end
@@ -221,15 +245,75 @@ set second [expr {300.0 + 1000.0 * (1.979 - 0.6) / 1.38}]
 expect startup_two [case startup_two] [list \
     [list ramp_us [expr {$first - 10.0}]] [list settle_us [expr {60.01 - $first}]] \
     [list ramp_us [expr {$second - 300.0}]] [list settle_us [expr {1350.01 - $second}]]]
+
+# tap15 at 1.56 % until 60 us and 0.70 % until 90 us, against a 1 % band
+expect startup_band [case startup_band] [list \
+    [list ramp_us [expr {$finish - 10.0}]] [list settle_us [expr {60.01 - $finish}]]]
+
+# a supply that overshoots to 1.84 V reaches 1.801 V at 49.5 us on the way down
+expect startup_overshoot [case startup_overshoot] {{ramp_us 39.5} {settle_us 0.0}}
+expect startup_held [case startup_held] [list [list ramp_us [expr {10.0 * 0.299 / 0.3}]] {settle_us 0.0}]
+
 expect startup_early [case startup_early] [list [list ramp_us [expr {1000.0 * 1.299 / 1.3}]] {settle_us 0.0}]
 
-# sag
+# sag and brownout, every sample judged against the highest supply over
+# the last 4 us
 
 expect sag_five [case sag_five] {{excess_codes 5.0}}
 expect sag_latency [case sag_latency] {{excess_codes 0.0}}
-expect sag_window_override [case sag_latency] {{excess_codes 15.0}} {LANDS_SAG_WINDOW_US 2}
-expect sag_two_13 [case sag_two_13] {{excess_codes 1.0} {excess_codes 3.0}}
-expect sag_two_31 [case sag_two_31] {{excess_codes 3.0} {excess_codes 1.0}}
+expect sag_late [case sag_late] {{excess_codes 15.0}}
+expect sag_window_fixed [case sag_latency] {{excess_codes 0.0}} {LANDS_SAG_WINDOW_US 2}
+
+# 4 us before 4.495 us and 104.495 us the supply is 1.5939 V, between
+# samples, with ideal code 6
+expect sag_edge [case sag_edge] {{excess_codes 9.0}}
+expect sag_edge_late [case sag_edge_late] {{excess_codes 9.0}}
+expect sag_spike [case sag_spike] {{excess_codes 0.0}}
+
+# 15 against 1.512 V, interpolated 4 us back between two rows 10 us apart
+expect sag_two_rows [case sag_two_rows] {{excess_codes 11.0}}
+expect sag_repeated_time [case sag_repeated_time] {{excess_codes 15.0}}
+expect sag_at_threshold [case sag_at_threshold] {{excess_codes 0.0}}
+
+expect sag_two_13 [case sag_two_13] {{excess_codes 3.0}}
+expect sag_two_31 [case sag_two_31] {{excess_codes 3.0}}
+
+# code 14 at 1.387 V on power-up, 15 on a 1.50 V plateau, 9 at 1.356 V on the
+# way back up
+expect sag_power_up [case sag_power_up] {{excess_codes 13.0}}
+expect sag_fall [case sag_fall] {{excess_codes 11.0}}
+expect sag_recovery [case sag_recovery] {{excess_codes 9.0}}
+
+expect brownout_below [case brownout_below] {{excess_codes 1.0}}
+expect brownout_above [case brownout_above] {{excess_codes 0.0}}
+
+# dropout, tap15 linear between 0.639 V at 1.00 V and 0.630 V at 0.90 V, and
+# between 0.630 V and 0.500 V at 0.80 V, with refok dropping from vdd to 0
+# over 20 mV
+
+set one [expr {0.90 + (0.99 * 0.640 - 0.630) / 0.09}]
+set two [expr {0.80 + (0.98 * 0.640 - 0.500) / 1.30}]
+proc refok_fall {top} {
+    expr {$top - 0.02 * ($top / 2.0) / ($top / 2.0 + ($top - 0.02) / 2.0)}
+}
+set margin [expr {1000.0 * ([refok_fall 0.93] - $two)}]
+expect dropout_ok [case dropout_ok] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin]]
+expect dropout_rising [case dropout_rising] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin]]
+expect dropout_late [case dropout_late] [list [list vdd_1pct_v $one] \
+    [list refok_margin_mv [expr {1000.0 * ([refok_fall 0.85] - $two)}]]]
+expect dropout_refok_low [case dropout_refok_low] [list [list vdd_1pct_v $one] {refok_margin_mv nan}]
+expect dropout_refok_top [case dropout_refok_top] [list [list vdd_1pct_v $one] \
+    [list refok_margin_mv [expr {1000.0 * (1.50 - 0.01 * 0.75 / (0.75 + 0.745) - $two)}]]]
+expect dropout_refok_high [case dropout_refok_high] [list [list vdd_1pct_v $one] {refok_margin_mv nan}]
+
+# a 0.600 V tap, 1.5 % low at 0.70 V, and a dead 0.55 V one
+expect dropout_shallow [case dropout_shallow] {{vdd_1pct_v 0.705} {refok_margin_mv nan}}
+expect dropout_dead [case dropout_dead] {{vdd_1pct_v nan} {refok_margin_mv nan}}
+
+# two rows, 1.5 V and 0.7 V, with tap15 from 0.64 V to 0.2 V and refok from 1.5 V to 0
+expect dropout_two_rows [case dropout_two_rows] [list \
+    [list vdd_1pct_v [expr {1.5 - 0.8 * 0.0064 / 0.44}]] \
+    [list refok_margin_mv [expr {1000.0 * (0.8 * 0.0128 / 0.44 - 0.8 * 0.75 / 1.1)}]]]
 
 # tempco, box method over 70 C with a mean of 0.640 V
 
@@ -237,12 +321,19 @@ set box [expr {0.0024 / (0.640 * 70.0) * 1e6}]
 expect tempco_high_first [case tempco_high_first] [list [list ppm_per_c $box]]
 expect tempco_high_last [case tempco_high_last] [list [list ppm_per_c $box]]
 expect tempco_falling [case tempco_falling] [list [list ppm_per_c $box]]
+expect tempco_three_points [case tempco_three_points] [list [list ppm_per_c $box]]
+expect tempco_dead [case tempco_dead] {{ppm_per_c nan}}
 
 # line, ends between sweep points or just beyond the resistor-limited sweep
 
 expect line_ok [case line_ok] {{change_mv 5.0}}
 expect line_falling [case line_falling] {{change_mv 5.0}}
 expect line_resistor [case line_resistor] {{change_mv 6.2}}
+expect line_resistor_falling [case line_resistor_falling] {{change_mv 6.2}}
+expect line_vnames [case line_vnames] {{change_mv 5.0}}
+
+# the sweep ends 0.8 mV short of 1.98 V, inside the 1 mV allowance
+expect line_resistor_inside [case line_resistor_inside] {{change_mv 6.2}}
 expect signoff_dir line {{change_mv 5.0}} {SIGNOFF_DIR tests/cases/line_ok}
 
 # loop, one pole at 1 kHz, DC gain 1000 and a pure delay
@@ -259,6 +350,19 @@ set unity [expr {1e3 * sqrt(1500.0 ** 2 - 1.0)}]
 expect loop_one_pole [case loop_one_pole] [list \
     [list phase_margin_deg [expr {180.0 - atan($unity / 1e3) * 180.0 / $pi}]] [list unity_gain_hz $unity [expr {1e-4 * $unity}]]]
 
+# the worst of three crossings, last, first and rising
+set rising [expr {10.0 ** 4.6}]
+expect loop_worst_last [case loop_worst_last] [list {phase_margin_deg 8.6} [list unity_gain_hz [expr {10.0 ** 5.4}] 1.0]]
+expect loop_worst_first [case loop_worst_first] {{phase_margin_deg 8.6} {unity_gain_hz 1000.0 0.01}}
+expect loop_worst_rising [case loop_worst_rising] [list \
+    {phase_margin_deg 4.0} [list unity_gain_hz $rising 0.5]]
+
+# crossings in the first and in the last interval of the sweep
+expect loop_first_interval [case loop_first_interval] [list \
+    {phase_margin_deg 169.75} [list unity_gain_hz [expr {10.0 ** 0.025}] 1e-5]]
+expect loop_last_interval [case loop_last_interval] [list \
+    [list phase_margin_deg [expr {170.0 - 160.0 * 6.975 / 7.0}]] [list unity_gain_hz [expr {10.0 ** 6.975}] 1.0]]
+
 expect loop_low [case loop_low] {{phase_margin_deg nan} {unity_gain_hz nan}}
 expect loop_never [case loop_never] {{phase_margin_deg nan} {unity_gain_hz nan}}
 
@@ -268,16 +372,29 @@ foreach {name cause} {
     error_missing_column "no column code"
     error_non_numeric "not a number"
     error_nan_field "not a number"
-    error_ragged "3 fields for 4 columns"
+    error_ragged "line 4 has 3 fields for 4 columns"
     error_few_rows "2 data rows"
     error_header_only "0 data rows"
     error_empty "is empty"
     error_no_sweep "does not rise and fall"
-    error_time_backwards "runs backwards"
+    error_time_backwards "runs backwards at data row 2 "
+    error_falling_sweep "does not rise and fall"
     error_no_ramp "no rising ramp"
-    sag_none "never falls below"
+    sag_none "never falls below 1.36"
+    sag_one_row "1 data rows"
+    brownout_no_code "no column code"
+    dropout_one_row "1 data rows"
+    dropout_no_sweep "does not sweep"
+    dropout_no_tap "no column tap15"
+    loop_backwards "not positive and rising"
+    loop_no_phase "no column phase_deg"
+    loop_repeated "not positive and rising"
+    loop_one_row "1 data rows"
+    tempco_no_sweep "does not sweep"
+    tempco_no_temperature "not a temperature sweep"
     tempco_two_points "2 data rows"
     line_short "does not reach 1.98"
+    line_resistor_outside "does not reach 1.98"
 } {
     expect_error $name [case $name] $cause
 }
@@ -285,7 +402,6 @@ expect_error error_missing_file {line tests/cases/transfer_offsets} "cannot read
 expect_error error_unknown_bench {noise tests/cases/transfer_offsets} "unknown bench"
 expect_error error_no_folder transfer SIGNOFF_DIR
 expect_error error_usage {} usage
-expect_error error_bad_window [case sag_five] LANDS_SAG_WINDOW_US {LANDS_SAG_WINDOW_US soon}
 
 # committed cases match their generator
 

@@ -84,12 +84,12 @@ proc threshold {k} {
     expr {1.36 + 0.04 * ($k - 1)}
 }
 
-# steps of 10 ns centred on each listed time
-proc steps {initial changes stop} {
+# steps of width microseconds, 10 ns unless given, centred on each listed time
+proc steps {initial changes stop {width 0.01}} {
     set points [list 0 $initial]
     set level $initial
     foreach {t next} $changes {
-        lappend points [expr {$t - 0.005}] $level [expr {$t + 0.005}] $next
+        lappend points [expr {$t - $width / 2.0}] $level [expr {$t + $width / 2.0}] $next
         set level $next
     }
     lappend points $stop $level
@@ -99,33 +99,35 @@ proc steps {initial changes stop} {
 
 # The sweep rises at rate volts per microsecond from low to high and falls
 # back. Each code step k is placed where the sweep passes up(k) going up and
-# down(k) coming down, and an empty entry leaves that step out.
-proc sweep_steps {low high rate up down} {
+# down(k) coming down, and an empty entry leaves that step out. Steps take
+# 1 us going up and 10 ns coming down, so a transition read at any level but
+# the middle of a step moves.
+proc sweep_code {low high rate up down} {
     set half [expr {($high - $low) / $rate}]
-    set changes {}
+    set rising {}
     set code 0
     for {set k 1} {$k <= 15} {incr k} {
         set volts [lindex $up $k-1]
-        if {$volts eq ""} {
-            continue
+        if {$volts ne ""} {
+            lappend rising [expr {($volts - $low) / $rate}] [incr code]
         }
-        lappend changes [expr {($volts - $low) / $rate}] [incr code]
     }
+    set top $code
+    set falling {}
     for {set k 15} {$k >= 1} {incr k -1} {
         set volts [lindex $down $k-1]
-        if {$volts eq ""} {
-            continue
+        if {$volts ne ""} {
+            lappend falling [expr {$half + ($high - $volts) / $rate}] [incr code -1]
         }
-        lappend changes [expr {$half + ($high - $volts) / $rate}] [incr code -1]
     }
-    return $changes
+    concat [steps 0 $rising $half 1.0] [lrange [steps $top $falling [expr {2 * $half}]] 2 end]
 }
 
 proc sweep_case {case bench column low high rate step up down} {
     set half [expr {($high - $low) / $rate}]
     set stop [expr {2 * $half}]
     set sweep [list 0 $low $half $high $stop $low]
-    set code [steps 0 [sweep_steps $low $high $rate $up $down] $stop]
+    set code [sweep_code $low $high $rate $up $down]
     if {$bench eq "transfer"} {
         write_waveforms $case $bench $stop $step {vdd code refok} [list $sweep $code $sweep]
     } else {
@@ -162,7 +164,9 @@ for {set k 1} {$k <= 15} {incr k} {
 }
 sweep_case tester_ratio tester atest 0.44 0.66 0.0001 50 $up $down
 
-# mismatch, comparator outputs swing from 0 to vdd
+# Mismatch, comparator outputs swing from 0 to vdd, rising in 1 us and
+# falling in 10 ns. Comparator 9 never switches and comparator 10 never
+# switches back.
 
 set offsets {12.5 -7.3 3.9 -15.2 0.8 22.1 -4.4 9.6 {} -11.7 5.5 -2.2 17.3 -8.8 1.1}
 set vdd {0 1.30 680 1.98 1360 1.30}
@@ -176,7 +180,12 @@ for {set k 1} {$k <= 15} {incr k} {
     set centre [expr {[threshold $k] + $offset / 1000.0}]
     set rise [expr {($centre + 0.003 - 1.30) / 0.001}]
     set fall [expr {680 + (1.98 - ($centre - 0.003)) / 0.001}]
-    lappend gates [steps 0 [list $rise 1 $fall 0] 1360]
+    if {$k == 10} {
+        lappend gates [list 0 0 [expr {$rise - 0.5}] 0 [expr {$rise + 0.5}] 1 1360 1]
+    } else {
+        lappend gates [list 0 0 [expr {$rise - 0.5}] 0 [expr {$rise + 0.5}] 1 \
+            [expr {$fall - 0.005}] 1 [expr {$fall + 0.005}] 0 1360 0]
+    }
 }
 set rows {}
 foreach t [sample_times 1360 20 $gates] {
@@ -197,7 +206,7 @@ write_table mismatch_spread mismatch $names $rows
 
 write_waveforms ramp_two ramp 400 2 {vdd code refok} {
     {0 0 5 0 15 1.98 200 1.98 201 1.95 220 0.6 290 0.6 300 0.603 310 1.98 400 1.98}
-    {0 0 72 0 72.01 13 100 13 100.01 15 119.99 15 120 11 120.01 13 200 13 200.01 0 341 0 341.01 15 400 15}
+    {0 0 12 0 12.01 8 13 8 13.01 0 72 0 72.01 13 100 13 100.01 15 119.99 15 120 11 120.01 13 200 13 200.01 0 341 0 341.01 15 400 15}
     {0 0 40 0 40.01 1.98 212 1.98 212.01 0 330 0 330.01 1.98 400 1.98}
 }
 write_waveforms ramp_low ramp 300 2 {vdd code refok} {
@@ -215,6 +224,22 @@ write_waveforms ramp_dead ramp 300 2 {vdd code refok} {
     {0 0 300 0}
     {0 0 300 0}
 }
+write_waveforms ramp_under ramp 200 2 {vdd code refok} {
+    {0 1.36 10 1.98 200 1.98}
+    {0 0 50 0 50.01 13 200 13}
+    {0 0 30 0 30.01 1.98 200 1.98}
+}
+write_waveforms ramp_foot ramp 200 2 {vdd code refok} {
+    {0 0 4 0 10 0.008 20 1.98 200 1.98}
+    {0 0 60 0 60.01 15 200 15}
+    {0 0 30 0 30.01 1.98 200 1.98}
+}
+write_waveforms ramp_dips ramp 300 2 {vdd code refok} {
+    {0 0 10 0 20 1.98 100 1.98 101 1.94 120 1.94 121 1.98 200 1.98 201 1.90 220 1.90 221 1.98
+        250 1.98 251 1.90 260 1.90 261 1.98 300 1.98}
+    {0 0 60 0 60.01 15 230 15 230.01 10 235 10 235.01 15 300 15}
+    {0 0 30 0 30.01 1.80 300 1.80}
+}
 
 # startup
 
@@ -231,12 +256,27 @@ write_waveforms startup_dead startup 150 2 {vdd tap15 refok} {
 write_waveforms startup_unregulated startup 350 2 {vdd tap15 refok} {
     {0 0 10 0 20 1.8 150 1.8 151 0.6 200 0.6 210 1.8 350 1.8}
     {0 0 10 0 30 0.55 150 0.55 151 0.3 200 0.3 220 0.64 350 0.64}
-    {0 0 25 0 25.01 1.8 150 1.8 151 0 350 0}
+    {0 0 25 0 25.01 1.8 150 1.8 151 0 200 0 210 0.7 350 0.7}
 }
 write_waveforms startup_two startup 1500 10 {vdd tap15 refok} {
     {0 0 10 0 20 1.3 200 1.3 201 0.6 300 0.6 1300 1.98 1500 1.98}
     {0 0 10 0 30 0.62 60 0.62 60.01 0.636 200 0.636 201 0.3 300 0.3 1000 0.60 1350 0.60 1350.01 0.641 1500 0.641}
     {0 0 25 0 25.01 1.3 200 1.3 201 0 700 0 700.01 1.5 1500 1.98}
+}
+write_waveforms startup_band startup 150 2 {vdd tap15 refok} {
+    {0 0 10 0 20 1.8 150 1.8}
+    {0 0 10 0 30 0.650 60 0.650 60.01 0.6445 90 0.6445 90.01 0.640 150 0.640}
+    {0 0 25 0 25.01 1.8 150 1.8}
+}
+write_waveforms startup_overshoot startup 150 2 {vdd tap15 refok} {
+    {0 0 10 0 20 1.84 30 1.84 50 1.80 150 1.80}
+    {0 0 10 0 30 0.64 150 0.64}
+    {0 0 25 0 25.01 1.8 150 1.8}
+}
+write_waveforms startup_held startup 150 2 {vdd tap15 refok} {
+    {0 1.5 10 1.5 20 1.8 150 1.8}
+    {0 0.64 150 0.64}
+    {0 1.5 10 1.5 20 1.8 150 1.8}
 }
 write_waveforms startup_early startup 1500 10 {vdd tap15 refok} {
     {0 0 10 0 1010 1.3 1500 1.3}
@@ -244,21 +284,75 @@ write_waveforms startup_early startup 1500 10 {vdd tap15 refok} {
     {0 0 400 0 400.01 0.9 1010 1.3 1500 1.3}
 }
 
-# sag
+# sag and brownout
 
 proc sag_waveforms {case stop vdd code} {
     write_waveforms $case sag $stop 2 {vdd code} [list $vdd $code]
 }
 sag_waveforms sag_five 260 \
     {0 1.98 100 1.98 110 1.25 200 1.25 210 1.98 260 1.98} \
-    [steps 15 {103 0 150 5 190 0 205 15} 260]
-sag_waveforms sag_latency 170 \
-    {0 1.98 100 1.98 100.01 1.20 150 1.20 150.01 1.98 170 1.98} \
-    {0 15 103 15 103.01 0 153 0 153.01 15 170 15}
+    [steps 15 {103 0 150 5 190 0 213 15} 260]
+
+# The code follows a 10 ns supply step by 3.9 us and by 4.1 us, and a 1 us
+# slope by 4.5 us, at the start of the table and later. A 1 us spike to 1.98 V must hold
+# the window up after it has passed.
+set step {0 1.98 100 1.98 100.01 1.20 150 1.20 150.01 1.98 170 1.98}
+sag_waveforms sag_latency 170 $step {0 15 103.9 15 103.91 0 153 0 153.01 15 170 15}
+sag_waveforms sag_late 170 $step {0 15 104.1 15 104.11 0 153 0 153.01 15 170 15}
+sag_waveforms sag_edge 70 \
+    {0 1.98 1 1.20 50 1.20 50.01 1.98 70 1.98} \
+    {0 15 4.495 15 4.505 0 53 0 53.01 15 70 15}
+sag_waveforms sag_edge_late 170 \
+    {0 1.98 100 1.98 101 1.20 150 1.20 150.01 1.98 170 1.98} \
+    {0 15 104.495 15 104.505 0 153 0 153.01 15 170 15}
+sag_waveforms sag_spike 200 \
+    {0 1.50 100 1.50 100.01 1.98 101 1.98 101.01 1.50 150 1.50 150.01 1.20 170 1.20 170.01 1.50 200 1.50} \
+    [steps 4 {100.5 15 103.9 4 153 0 175 4} 200]
+
 set twice {0 1.98 100 1.98 110 1.25 200 1.25 210 1.98 300 1.98 310 1.25 400 1.25 410 1.98 450 1.98}
-sag_waveforms sag_two_13 450 $twice [steps 15 {103 0 150 1 190 0 205 15 303 0 350 3 390 0 405 15} 450]
-sag_waveforms sag_two_31 450 $twice [steps 15 {103 0 150 3 190 0 205 15 303 0 350 1 390 0 405 15} 450]
-sag_waveforms sag_none 100 {0 1.98 40 1.98 50 1.40 60 1.98 100 1.98} {0 15 100 15}
+sag_waveforms sag_two_13 450 $twice [steps 15 {103 0 150 1 190 0 213 15 303 0 350 3 390 0 413 15} 450]
+sag_waveforms sag_two_31 450 $twice [steps 15 {103 0 150 3 190 0 213 15 303 0 350 1 390 0 413 15} 450]
+
+# excess on the power-up ramp, on a plateau above the first threshold and on
+# the way back up
+sag_waveforms sag_power_up 260 \
+    {0 0 10 0 20 1.98 100 1.98 110 1.25 200 1.25 210 1.98 260 1.98} \
+    [steps 0 {17 14 18 0 30 15 103 0 213 15} 260]
+sag_waveforms sag_fall 250 \
+    {0 1.98 100 1.98 100.01 1.50 150 1.50 160 1.20 200 1.20 200.01 1.98 250 1.98} \
+    [steps 15 {130 4 180 0 205 15} 250]
+sag_waveforms sag_recovery 250 \
+    {0 1.98 100 1.98 100.01 1.20 150 1.20 160 1.98 250 1.98} \
+    [steps 15 {103 0 152 9 165 15} 250]
+
+# a supply exactly on the first threshold counts as above it
+sag_waveforms sag_at_threshold 200 \
+    {0 0 10 1.36 100 1.36 100.01 1.33 150 1.33 150.01 1.36 200 1.36} \
+    [steps 0 {20 1 103 0 155 1} 200]
+
+write_table sag_two_rows sag {time vdd code} {{0 1.98 15} {10e-6 1.20 15}}
+
+# two samples at 2 us, as ngspice can write at a breakpoint
+write_table sag_repeated_time sag {time vdd code} {
+    {0 1.98 15} {2e-6 1.98 15} {2e-6 1.20 15} {4e-6 1.20 15} {6.5e-6 1.20 15} {8e-6 1.20 0}
+}
+
+sag_waveforms sag_none 100 {0 0 10 1.98 40 1.98 50 1.40 60 1.98 100 1.98} \
+    [steps 0 {30 15} 100]
+
+write_waveforms sag_one_row sag 0 2 {vdd code} {{0 1.98} {0 15}}
+write_waveforms brownout_no_code brownout 100 2 {vdd refok} {
+    {0 1.98 40 1.98 50 0.9 60 1.98 100 1.98}
+    {0 1.98 100 1.98}
+}
+
+# code 1 on a plateau 1 mV either side of the first threshold
+foreach {case plateau} {brownout_below 1.359 brownout_above 1.361} {
+    write_waveforms $case brownout 260 2 {vdd code refok} [list \
+        [list 0 1.98 100 1.98 100.01 $plateau 150 $plateau 150.01 0.9 200 0.9 210 1.98 260 1.98] \
+        [steps 15 {103 0 120 1 140 0 215 15} 260] \
+        {0 1.98 100 1.98 150 1.98 150.01 0 200 0 210 1.98 260 1.98}]
+}
 
 # tempco
 
@@ -271,6 +365,10 @@ tempco_case tempco_high_first $degrees $taps
 tempco_case tempco_high_last $degrees [lreverse $taps]
 tempco_case tempco_falling [lreverse $degrees] $taps
 tempco_case tempco_two_points {0 70} {0.6400 0.6410}
+tempco_case tempco_three_points {20 55 90} {0.6400 0.6388 0.6412}
+tempco_case tempco_dead {0 35 70} {0 0 0}
+tempco_case tempco_no_sweep {25 25 25} {0.6400 0.6388 0.6412}
+write_table tempco_no_temperature tempco {v-sweep tap15} {{0 0.6400} {10 0.6404} {20 0.6396}}
 
 # line
 
@@ -283,14 +381,55 @@ line_case line_ok $volts $taps
 line_case line_falling [lreverse $volts] [lreverse $taps]
 line_case line_short [lrange $volts 0 end-2] [lrange $taps 0 end-2]
 
-# 80 uV lost in the supply resistor at both ends, tap15 linear in vdd
-set rows {}
-for {set i 0} {$i <= 68} {incr i} {
-    set supply [expr {1.30 + 0.01 * $i}]
-    set node [expr {$supply - 80e-6}]
-    lappend rows [list $supply $node [expr {0.6400 + 0.01 * ($node - 1.30)}]]
+# volts lost in the supply resistor at both ends, tap15 linear in vdd
+proc resistor_rows {loss} {
+    set rows {}
+    for {set i 0} {$i <= 68} {incr i} {
+        set supply [expr {1.30 + 0.01 * $i}]
+        set node [expr {$supply - $loss}]
+        lappend rows [list $supply $node [expr {0.6400 + 0.01 * ($node - 1.30)}]]
+    }
+    return $rows
 }
-write_table line_resistor line {v-sweep vdd tap15} $rows
+write_table line_resistor line {v-sweep vdd tap15} [resistor_rows 80e-6]
+write_table line_resistor_falling line {v-sweep vdd tap15} [lreverse [resistor_rows 80e-6]]
+write_table line_resistor_inside line {v-sweep vdd tap15} [resistor_rows 0.8e-3]
+write_table line_resistor_outside line {v-sweep vdd tap15} [resistor_rows 1.2e-3]
+write_table line_vnames line {v-sweep v(vdd) v(tap15)} [lmap v $volts tap $taps {list $v $v $tap}]
+
+# dropout, tap15 and refok piecewise linear in vdd, sampled every 10 mV
+# from 1.50 V down to 0.70 V
+
+proc dropout_case {case names order tap refok} {
+    set rows {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set volts [expr {1.50 - 0.01 * $i}]
+        set row [list $volts [pwl $tap $volts] [pwl $refok $volts]]
+        if {[llength $names] == 4} {
+            set row [linsert $row 0 $volts]
+        }
+        lappend rows $row
+    }
+    if {$order eq "rising"} {
+        set rows [lreverse $rows]
+    }
+    write_table $case dropout $names $rows
+}
+set names {v-sweep vdd tap15 refok}
+set tap {0.70 0.2 0.80 0.5 0.90 0.630 1.00 0.639 1.20 0.641 1.50 0.640}
+set refok {0.91 0 0.93 0.93 1.50 1.50}
+dropout_case dropout_ok $names falling $tap $refok
+dropout_case dropout_rising {vdd tap15 refok} rising $tap $refok
+dropout_case dropout_late $names falling $tap {0.83 0 0.85 0.85 1.50 1.50}
+dropout_case dropout_refok_low $names falling $tap {0.91 0 0.93 0.93 1.40 1.40 1.41 0 1.50 0}
+dropout_case dropout_refok_top $names falling $tap {0.70 0 1.49 0 1.50 1.50}
+dropout_case dropout_refok_high $names falling $tap {0.70 0.70 1.50 1.50}
+dropout_case dropout_shallow $names falling {0.70 0.591 0.715 0.600 1.50 0.600} $refok
+dropout_case dropout_dead $names falling {0.70 0.5 1.50 0.55} $refok
+write_table dropout_two_rows dropout $names {{1.5 1.5 0.64 1.5} {0.7 0.7 0.2 0}}
+write_table dropout_one_row dropout $names {{1.5 1.5 0.64 1.5}}
+write_table dropout_no_sweep dropout $names {{1.5 1.5 0.64 1.5} {1.5 1.5 0.64 1.5}}
+write_table dropout_no_tap dropout {v-sweep vdd tap14 refok} {{1.5 1.5 0.64 1.5} {1.4 1.4 0.64 1.4}}
 
 # loop, one pole and a pure delay, phase wrapped as ngspice prints it, and an
 # optional high-pass corner that starts the gain below 0 dB
@@ -317,6 +456,38 @@ loop_case loop_one_pole 1500.0 1e3 0.0
 loop_case loop_low 100.0 1e4 0.0 1e4
 loop_case loop_never 1000.0 1e8 0.0
 
+# Loop gain and phase are piecewise linear in log frequency. Gain samples 1 dB
+# or more from 0 dB are moved 0.3 dB up and down in turn, so that only a
+# true sign change reads as a crossing. The gain crosses 0 dB at 1 kHz, rises
+# again at 10^4.6 Hz and falls at 10^5.4 Hz, each on a sample.
+
+proc loop_lines {case gain phase} {
+    set rows {}
+    for {set i 0} {$i <= 140} {incr i} {
+        set decade [expr {$i / 20.0}]
+        set decibels [pwl $gain $decade]
+        if {abs($decibels) >= 1.0} {
+            set decibels [expr {$decibels + ($i % 2 ? -0.3 : 0.3)}]
+        } elseif {abs($decibels) < 1e-9} {
+            set decibels 0.0
+        }
+        set degrees [pwl $phase $decade]
+        set degrees [expr {$degrees - 360.0 * floor(($degrees + 180.0) / 360.0)}]
+        lappend rows [list [expr {10.0 ** $decade}] $decibels $degrees]
+    }
+    write_table $case loop {frequency gain_db phase_deg} $rows
+}
+set gain {0 60 3.5 -10 4 -12 4.8 4 5.7 -2 7 -30}
+loop_lines loop_worst_last $gain {0 -5 3 -84.3 4 -120 5 -160 5.4 -171.4 7 -260}
+loop_lines loop_worst_first $gain {0 -5 3 -171.4 4 -150 5 -100 5.4 -84.3 7 -120}
+loop_lines loop_worst_rising $gain {0 -5 3 -84.3 4 -170 5 -180 5.4 -150 7 -200}
+loop_lines loop_first_interval {0 0.5 0.05 -0.5 7 -100} {0 -10 7 -80}
+loop_lines loop_last_interval {0 60 6.95 0.5 7 -0.5} {0 -10 7 -170}
+write_table loop_backwards loop {frequency gain_db phase_deg} {{1e3 10 -90} {1e2 20 -80}}
+write_table loop_repeated loop {frequency gain_db phase_deg} {{1e2 20 -80} {1e2 10 -90}}
+write_table loop_one_row loop {frequency gain_db phase_deg} {{1e2 20 -80}}
+write_table loop_no_phase loop {frequency gain_db} {{1e2 20} {1e3 10}}
+
 # garbled input
 
 set header " time            vdd             code            refok\n"
@@ -334,6 +505,7 @@ write_text error_ragged transfer $header[string map {" 1.98000000e+00\n" \n} $go
 write_text error_few_rows transfer $header[join [lrange [split $good \n] 0 1] \n]\n
 write_text error_header_only transfer $header
 write_text error_empty transfer ""
+write_text error_falling_sweep transfer $header[join [lrange [split $good \n] 2 end] \n]
 write_text error_no_sweep transfer $header[join [lrange [split $good \n] 0 2] \n]\n
-write_text error_time_backwards ramp $header[string map {2.00000000e-05 0.50000000e-05} $good]
+write_text error_time_backwards ramp $header[string map {1.00000000e-05 -1.00000000e-05} $good]
 write_waveforms error_no_ramp ramp 100 10 {vdd code refok} {{0 1.8 100 1.8} {0 15 100 15} {0 1.8 100 1.8}}

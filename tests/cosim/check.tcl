@@ -1,24 +1,161 @@
+package require Tcl 8.6
+
 set here [file dirname [file normalize [info script]]]
-cd $here
-if {![file exists ../../build/lands_encoder.vvp]} {
-    puts "FAIL cosim: build/lands_encoder.vvp missing, run make cosim"
-    exit 1
+set root [file dirname [file dirname $here]]
+source [file join $root scripts measure.tcl]
+
+# Clock edge n is at n + 0.5 us and CODE is read 0.4 us after it. CODE takes
+# the ones count at the 49th edge after the one that samples REFOK high, and
+# is 0 from the second edge after REFOK falls. REFOK is sampled high at edges
+# 3, 92 and, after the reset at 147.2 us, 147, so CODE is released by edges
+# 52, 141 and 196. A thermometer change is sampled at the next edge and
+# reaches CODE one edge later.
+set checks {
+    holdoff_edge_48 51.9 0
+    holdoff_edge_49 52.9 15
+    latency 55.9 15
+    code_1 56.9 1
+    code_2 59.9 2
+    code_4 62.9 4
+    code_8 65.9 8
+    code_15 68.9 15
+    code_10 71.9 10
+    code_5 74.9 5
+    code_0 77.9 0
+    race_before 80.9 7
+    race_edge 81.9 {7 8}
+    race_after 82.9 8
+    refok_first_edge 88.9 8
+    refok_second_edge 89.9 0
+    holdoff_again_edge_48 140.9 0
+    holdoff_again_edge_49 141.9 8
+    reset_falling_edge 145.3 0
+    reset_held 146.9 0
+    reset_release_edge_48 195.9 0
+    reset_release_edge_49 196.9 8
+    reset_low_phase 199.4 0
 }
-if {[catch {exec ngspice -b encoder.sp 2>@1} log]} {
-    # ngspice exits non-zero on a failed run; its output is still checked below
-    puts $log
+set stop 203.0
+
+set misses {}
+if {[file exists [file join $root tests misses.txt]]} {
+    set channel [open [file join $root tests misses.txt] r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line ne ""} {
+            lappend misses $line
+        }
+    }
+    close $channel
 }
-set expect {code_run 3 code_refok_low 0 code_reset 0}
-set bad 0
-dict for {name want} $expect {
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> got] || ![string is double -strict $got]} {
-        puts "FAIL cosim $name: no figure"
-        incr bad
-    } elseif {abs($got - $want) > 0.1} {
-        puts "FAIL cosim $name: $got, expected $want"
-        incr bad
+
+set passed 0
+set failed 0
+set unlisted 0
+
+proc report {name why} {
+    global misses passed failed unlisted
+    set name cosim_$name
+    if {$why eq ""} {
+        puts "ok $name"
+        incr passed
+    } elseif {$name in $misses} {
+        puts "miss $name"
+        incr failed
     } else {
-        puts "ok cosim $name = $want"
+        puts "FAIL $name: $why"
+        incr failed
+        incr unlisted
     }
 }
-exit [expr {$bad ? 1 : 0}]
+
+proc finish {} {
+    global passed failed unlisted
+    puts "$passed passed, $failed failed"
+    exit [expr {$unlisted > 0}]
+}
+
+proc code_at {time code microseconds} {
+    set t [expr {$microseconds * 1e-6}]
+    set low 0
+    set high [expr {[llength $time] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $time $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set before [lindex $time $low]
+    set fraction [expr {($t - $before) / ([lindex $time $high] - $before)}]
+    measure::at $code [expr {$low + $fraction}]
+}
+
+# simulation
+
+set image [file join $root build lands_encoder.vvp]
+if {![file isfile $image]} {
+    report run "$image is missing, run make cosim"
+    finish
+}
+
+# The deck names the image as build/lands_encoder.vvp, so the run folder
+# links build/ to the project's own.
+set folder /tmp/lands_measure/cosim_[pid]
+file delete -force $folder
+file mkdir $folder
+file link -symbolic [file join $folder build] [file join $root build]
+set status [catch {
+    exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder [file join $here encoder.sp] 2>@1
+} log]
+# A vvp image that Icarus cannot load still lets ngspice run to the end with
+# the encoder's ports unconnected, so its warnings fail the run as well.
+if {$status != 0 || [regexp -nocase {error|warning|mismatched} $log]} {
+    puts [join [lrange [split $log \n] end-20 end] \n]
+    report run "ngspice failed"
+    file delete -force $folder
+    finish
+}
+if {[catch {
+    set table [measure::read_table [file join $folder encoder.dat]]
+    set time [measure::time_column $table]
+    set code [measure::column $table code]
+} message]} {
+    report run $message
+    file delete -force $folder
+    finish
+}
+file delete -force $folder
+if {[llength $time] < 2 || [lindex $time end] < $stop * 1e-6 - 1e-12} {
+    report run "the run ends before $stop us"
+    finish
+}
+report run ""
+
+# known codes
+
+foreach {name microseconds allowed} $checks {
+    set value [code_at $time $code $microseconds]
+    set why "code [format %.3f $value] at $microseconds us, expected [join $allowed { or }]"
+    foreach want $allowed {
+        if {abs($value - $want) < 0.01} {
+            set why ""
+        }
+    }
+    report $name $why
+}
+
+# An input that meets the clock edge must still give a whole code, because
+# the bridges have no undefined band. X would show as a half step.
+set why ""
+for {set n 0} {$n + 0.9 < $stop} {incr n} {
+    set value [code_at $time $code [expr {$n + 0.9}]]
+    if {abs($value - round($value)) > 0.01} {
+        set why "code [format %.3f $value] after clock edge $n"
+        break
+    }
+}
+report whole_codes $why
+
+finish

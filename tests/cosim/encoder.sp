@@ -1,27 +1,50 @@
-LANDS encoder under d_cosim: port order of the cosimulated vectors
-* three comparators high reads 3; a reversed output vector would read 12
-* and a reversed input vector never sees the clock
-vhi hi 0 1.8
-vlo lo 0 0
+LANDS encoder under d_cosim through the whole-circuit harness
+* run from a folder where build/ holds lands_encoder.vvp
+.include ../../benches/logic.inc
+.model encoder d_cosim simulation="ivlng" sim_args=["build/lands_encoder.vvp"]
+
+vvdd vdd 0 1.8
 vclock clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
-vrefok refok 0 pwl(0 1.8 20u 1.8 20.01u 0)
-vrst rst_n 0 pwl(0 0 2u 0 2.01u 1.8 30u 1.8 30.01u 0)
-aadc [clk rst_n refok hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo]
-+ [d_clk d_rst_n d_refok d_therm1 d_therm2 d_therm3 d_therm4 d_therm5 d_therm6 d_therm7 d_therm8
-+ d_therm9 d_therm10 d_therm11 d_therm12 d_therm13 d_therm14 d_therm15] logic_in
-.model logic_in adc_bridge(in_low=0.6 in_high=0.7)
-aencoder [d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8
-+ d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_refok d_rst_n d_clk]
-+ [d_code3 d_code2 d_code1 d_code0] null encoder
-.model encoder d_cosim simulation="ivlng" sim_args=["../../build/lands_encoder.vvp"]
-adac [d_code0 d_code1 d_code2 d_code3] [code0 code1 code2 code3] logic_out
-.model logic_out dac_bridge(out_low=0 out_high=1 t_rise=10n t_fall=10n)
+
+* reset released at 1.8 us, asserted at a falling clock edge (145 us) and in
+* the low phase (199.2 us)
+vrst rst_n 0 pwl(0 0 1.8u 0 1.805u 1.8 145u 1.8 145.005u 0 147.2u 0 147.205u 1.8
++ 199.2u 1.8 199.205u 0 201.2u 0 201.205u 1.8)
+
+* refok rises at 3.2 us, falls at 88 us and rises again at 92 us
+vrefok refok 0 pwl(0 0 3.2u 0 3.205u 1.8 88u 1.8 88.005u 0 92u 0 92.005u 1.8)
+
+* thermometer: 15 during the hold-off, then 1 2 4 8 15 10 5 0 for three
+* cycles each from 55 us, 7 from 79 us, and therm8 rising with the clock
+* edge at 81.5 us
+vtherm1 therm1 0 pwl(0 1.8 76u 1.8 76.005u 0 79u 0 79.005u 1.8)
+vtherm2 therm2 0 pwl(0 1.8 55u 1.8 55.005u 0 58u 0 58.005u 1.8 76u 1.8 76.005u 0 79u 0 79.005u 1.8)
+vtherm3 therm3 0 pwl(0 1.8 55u 1.8 55.005u 0 61u 0 61.005u 1.8 76u 1.8 76.005u 0 79u 0 79.005u 1.8)
+vtherm4 therm4 0 pwl(0 1.8 55u 1.8 55.005u 0 61u 0 61.005u 1.8 76u 1.8 76.005u 0 79u 0 79.005u 1.8)
+vtherm5 therm5 0 pwl(0 1.8 55u 1.8 55.005u 0 64u 0 64.005u 1.8 76u 1.8 76.005u 0 79u 0 79.005u 1.8)
+vtherm6 therm6 0 pwl(0 1.8 55u 1.8 55.005u 0 64u 0 64.005u 1.8 73u 1.8 73.005u 0 79u 0 79.005u 1.8)
+vtherm7 therm7 0 pwl(0 1.8 55u 1.8 55.005u 0 64u 0 64.005u 1.8 73u 1.8 73.005u 0 79u 0 79.005u 1.8)
+vtherm8 therm8 0 pwl(0 1.8 55u 1.8 55.005u 0 64u 0 64.005u 1.8 73u 1.8 73.005u 0 81.5u 0 81.505u 1.8)
+vtherm9 therm9 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 73u 1.8 73.005u 0)
+vtherm10 therm10 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 73u 1.8 73.005u 0)
+vtherm11 therm11 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
+vtherm12 therm12 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
+vtherm13 therm13 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
+vtherm14 therm14 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
+vtherm15 therm15 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
+
+xlogic vdd clk rst_n refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ code0 code1 code2 code3 lands_logic
+
 .control
 set num_threads=1
-tran 0.1u 40u
+save v(code0) v(code1) v(code2) v(code3)
+tran 10n 203u
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
-meas tran code_run find code at=15u
-meas tran code_refok_low find code at=25u
-meas tran code_reset find code at=35u
+set wr_singlescale
+set wr_vecnames
+wrdata encoder.dat code
 .endc
 .end
