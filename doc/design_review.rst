@@ -231,3 +231,52 @@ last rise of REFOK after a supply ramp or sag is followed by up to 33 us
 final value, so 48 cycles cover it with 15 us to spare. The code then
 appears at most 107 us after the start of a 10 us ramp (ramp bench,
 ss_cold, 1.98 V), within the ramp row's 150 us.
+
+Fail-safe code
+--------------
+
+The REFOK qualification and the encoder's hold-off were reviewed from the
+specification, the architecture and a description of the change, with
+single-device runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With a 10:11 pair the window's built-in offset was 3.0 mV at sf,
+       0 C against a detector sigma of about 1.5 mV (the lvt load's
+       13.9 mV um and the amplifier's own offset), so about 6 % of parts
+       would hold REFOK low at 1.3 V while the loop regulates.
+     - serious
+     - A 5:6 pair (W 16 and 19.2 um), about 6.5 mV of built-in offset.
+       The supply comparator, not the window, sets where REFOK falls in a
+       slow drop-out, so the wider window costs no drop-out margin.
+     - The startup_mismatch row (30 samples at tt). Runs over mismatch at
+       ss_cold and sf at 0 C are not built and stand in signoff/pending.
+   * - F2
+     - The window pairs add about 1.1 pF to each amplifier input and can
+       cost loop phase margin.
+     - moderate
+     - None needed.
+     - The loop_stability row on the extracted core with the detectors
+       drawn.
+   * - F3
+     - No row saw REFOK between the supply comparator's release and the
+       kick, where only the window holds it low.
+     - moderate
+     - The drop-out bench counts every point down to 0.7 V where REFOK is
+       high while tap 15 is more than 2 % low.
+     - The dropout_false row.
+   * - F4
+     - With CLK stopped, a drop-out left the hold-off count at 48, and the
+       code came back at the second edge after the clock restarted.
+     - moderate
+     - REFOK low clears the sampling flop and the count at once, and the
+       clear is released through the sampling flop.
+     - The cosimulation test's REFOK dip between two clock edges.

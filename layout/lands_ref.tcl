@@ -480,7 +480,7 @@ foreach name {MDLP MDLD MDHP MDHD} {
 to_rail $yvdd_p2 {MDLP.s MDLD.s MDHP.s MDHD.s}
 
 set k 0
-foreach name {MDLA1 MDLB1 MDLB2 MDLA2 MDHA1 MDHB1 MDHB2 MDHA2 MDLT MDHT} w {8 8.8 8.8 8 8 8.8 8.8 8 0.5 0.5} {
+foreach name {MDLA1 MDLB1 MDLB2 MDLA2 MDHA1 MDHB1 MDHB2 MDHA2 MDLT MDHT} w {8 9.6 9.6 8 8 9.6 9.6 8 0.5 0.5} {
     mos $name n $w 10 [expr {82.2 + 11.2 * $k}] $ytop_n
     incr k
 }

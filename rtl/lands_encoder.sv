@@ -16,23 +16,33 @@ module lands_encoder #(
     logic                 refok_sample;
     logic [HOLD_BITS-1:0] hold;
     logic                 ready;
+    logic                 refok_clear_n;
     logic [3:0]           ones;
 
     // One sampling flop is enough at 1 MHz: it has about a microsecond to
     // resolve, and a second stage would add a cycle to the sag latency.
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
+        if (!RST_N)
             therm_sample <= '0;
-            refok_sample <= 1'b0;
-        end else begin
+        else
             therm_sample <= THERM;
-            refok_sample <= REFOK;
-        end
+    end
+
+    // REFOK low clears the hold-off at once, so that a drop-out while CLK is
+    // stopped still restarts the count. The clear is released through the
+    // sampling flop, and the count only moves once that flop reads high.
+    assign refok_clear_n = RST_N & REFOK;
+
+    always_ff @(posedge CLK or negedge refok_clear_n) begin
+        if (!refok_clear_n)
+            refok_sample <= 1'b0;
+        else
+            refok_sample <= 1'b1;
     end
 
     // hold-off after REFOK rises
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
+    always_ff @(posedge CLK or negedge refok_clear_n) begin
+        if (!refok_clear_n)
             hold <= '0;
         else if (!refok_sample)
             hold <= '0;

@@ -577,7 +577,7 @@ proc measure::dropout {table} {
 
     set top [lindex $tap 0]
     if {abs($top - $regulated_tap) > $regulation_band} {
-        return {vdd_1pct_v nan 4 refok_margin_mv nan 2}
+        return {vdd_1pct_v nan 4 refok_margin_mv nan 2 refok_false_points nan 0}
     }
     set one [fall_point $vdd $tap [lmap volts $vdd {expr {(1.0 - $dropout_figure) * $top}}]]
     set two [fall_point $vdd $tap [lmap volts $vdd {expr {(1.0 - $dropout_refok) * $top}}]]
@@ -586,7 +586,15 @@ proc measure::dropout {table} {
     if {[known $two] && [known $low]} {
         set margin [expr {1000.0 * ($low - $two)}]
     }
-    list vdd_1pct_v $one 4 refok_margin_mv $margin 2
+
+    # REFOK high anywhere the tap is more than 2 % low, not only at its first fall
+    set false 0
+    foreach volts $vdd value $tap ok $refok {
+        if {$ok > $volts / 2.0 && $value < (1.0 - $dropout_refok) * $top} {
+            incr false
+        }
+    }
+    list vdd_1pct_v $one 4 refok_margin_mv $margin 2 refok_false_points $false 0
 }
 
 proc measure::loop {table} {

@@ -9,7 +9,7 @@ set pi [expr {acos(-1)}]
 set decimals {
     transition_v 5 error_mv 2 t??_mv 2 settle_us 2 ramp_us 1 excess_codes 2
     ppm_per_c 2 change_mv 3 phase_margin_deg 2 unity_gain_hz g
-    vdd_1pct_v 4 refok_margin_mv 2
+    vdd_1pct_v 4 refok_margin_mv 2 refok_false_points 0
 }
 
 set misses {}
@@ -297,23 +297,27 @@ proc refok_fall {top} {
     expr {$top - 0.02 * ($top / 2.0) / ($top / 2.0 + ($top - 0.02) / 2.0)}
 }
 set margin [expr {1000.0 * ([refok_fall 0.93] - $two)}]
-expect dropout_ok [case dropout_ok] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin]]
-expect dropout_rising [case dropout_rising] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin]]
+expect dropout_ok [case dropout_ok] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin] {refok_false_points 0}]
+expect dropout_rising [case dropout_rising] [list [list vdd_1pct_v $one] [list refok_margin_mv $margin] {refok_false_points 0}]
 expect dropout_late [case dropout_late] [list [list vdd_1pct_v $one] \
-    [list refok_margin_mv [expr {1000.0 * ([refok_fall 0.85] - $two)}]]]
-expect dropout_refok_low [case dropout_refok_low] [list [list vdd_1pct_v $one] {refok_margin_mv nan}]
+    [list refok_margin_mv [expr {1000.0 * ([refok_fall 0.85] - $two)}]] {refok_false_points 6}]
+expect dropout_refok_low [case dropout_refok_low] [list [list vdd_1pct_v $one] {refok_margin_mv nan} {refok_false_points 0}]
 expect dropout_refok_top [case dropout_refok_top] [list [list vdd_1pct_v $one] \
-    [list refok_margin_mv [expr {1000.0 * (1.50 - 0.01 * 0.75 / (0.75 + 0.745) - $two)}]]]
-expect dropout_refok_high [case dropout_refok_high] [list [list vdd_1pct_v $one] {refok_margin_mv nan}]
+    [list refok_margin_mv [expr {1000.0 * (1.50 - 0.01 * 0.75 / (0.75 + 0.745) - $two)}]] {refok_false_points 0}]
+expect dropout_refok_high [case dropout_refok_high] [list [list vdd_1pct_v $one] {refok_margin_mv nan} {refok_false_points 20}]
 
 # a 0.600 V tap, 1.5 % low at 0.70 V, and a dead 0.55 V one
-expect dropout_shallow [case dropout_shallow] {{vdd_1pct_v 0.705} {refok_margin_mv nan}}
-expect dropout_dead [case dropout_dead] {{vdd_1pct_v nan} {refok_margin_mv nan}}
+expect dropout_shallow [case dropout_shallow] {{vdd_1pct_v 0.705} {refok_margin_mv nan} {refok_false_points 0}}
+expect dropout_dead [case dropout_dead] {{vdd_1pct_v nan} {refok_margin_mv nan} {refok_false_points nan}}
+
+# refok_false_points counts the 10 mV points below 0.8978 V (tap 2 % low)
+# where refok is above half the supply: 0.89 V down to 0.84 V for the late
+# fall, every one of the 20 for a refok that never falls
 
 # two rows, 1.5 V and 0.7 V, with tap15 from 0.64 V to 0.2 V and refok from 1.5 V to 0
 expect dropout_two_rows [case dropout_two_rows] [list \
     [list vdd_1pct_v [expr {1.5 - 0.8 * 0.0064 / 0.44}]] \
-    [list refok_margin_mv [expr {1000.0 * (0.8 * 0.0128 / 0.44 - 0.8 * 0.75 / 1.1)}]]]
+    [list refok_margin_mv [expr {1000.0 * (0.8 * 0.0128 / 0.44 - 0.8 * 0.75 / 1.1)}]] {refok_false_points 0}]
 
 # tempco, box method over 70 C with a mean of 0.640 V
 

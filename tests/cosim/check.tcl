@@ -6,10 +6,12 @@ source [file join $root scripts measure.tcl]
 
 # Clock edge n is at n + 0.5 us and CODE is read 0.4 us after it. CODE takes
 # the ones count at the 49th edge after the one that samples REFOK high, and
-# is 0 from the second edge after REFOK falls. REFOK is sampled high at edges
-# 3, 92 and, after the reset at 147.2 us, 147, so CODE is released by edges
-# 52, 141 and 196. A thermometer change is sampled at the next edge and
-# reaches CODE one edge later.
+# is 0 from the first edge after REFOK falls, because REFOK low clears the
+# hold-off at once. REFOK is sampled high at edges 3, 92, 147 (after the
+# reset at 147.2 us), 201 (after the reset at 201.2 us) and 225 (after the
+# dip between edges), so CODE is released by edges 52, 141, 196, 250 and
+# 274; the dip must hold it at 0 past edge 250. A thermometer change is
+# sampled at the next edge and reaches CODE one edge later.
 set checks {
     holdoff_edge_48 51.9 0
     holdoff_edge_49 52.9 15
@@ -25,8 +27,8 @@ set checks {
     race_before 80.9 7
     race_edge 81.9 {7 8}
     race_after 82.9 8
-    refok_first_edge 88.9 8
-    refok_second_edge 89.9 0
+    refok_before_edge 88.3 8
+    refok_first_edge 88.9 0
     holdoff_again_edge_48 140.9 0
     holdoff_again_edge_49 141.9 8
     reset_falling_edge 145.3 0
@@ -34,8 +36,11 @@ set checks {
     reset_release_edge_48 195.9 0
     reset_release_edge_49 196.9 8
     reset_low_phase 199.4 0
+    dip_old_release 250.9 0
+    dip_edge_48 273.9 0
+    dip_edge_49 274.9 8
 }
-set stop 203.0
+set stop 276.0
 
 set misses {}
 if {[file exists [file join $root tests misses.txt]]} {

@@ -11,8 +11,10 @@ vclock clk 0 pulse(0 1.8 0.5u 5n 5n 495n 1u)
 vrst rst_n 0 pwl(0 0 1.8u 0 1.805u 1.8 145u 1.8 145.005u 0 147.2u 0 147.205u 1.8
 + 199.2u 1.8 199.205u 0 201.2u 0 201.205u 1.8)
 
-* refok rises at 3.2 us, falls at 88 us and rises again at 92 us
-vrefok refok 0 pwl(0 0 3.2u 0 3.205u 1.8 88u 1.8 88.005u 0 92u 0 92.005u 1.8)
+* refok rises at 3.2 us, falls at 88 us and rises again at 92 us, then dips
+* between two clock edges at 225.1 us, which no edge samples
+vrefok refok 0 pwl(0 0 3.2u 0 3.205u 1.8 88u 1.8 88.005u 0 92u 0 92.005u 1.8
++ 225.1u 1.8 225.105u 0 225.3u 0 225.305u 1.8)
 
 * thermometer: 15 during the hold-off, then 1 2 4 8 15 10 5 0 for three
 * cycles each from 55 us, 7 from 79 us, and therm8 rising with the clock
@@ -41,7 +43,7 @@ xlogic vdd clk rst_n refok
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3)
-tran 10n 203u
+tran 10n 276u
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 set wr_singlescale
 set wr_vecnames
