@@ -1,10 +1,12 @@
-LANDS test mode: ATEST against the unloaded top tap with TM and REFOUT high
+LANDS test mode: ATEST with TM and REFOUT high into 1 Gohm, against tap 15 in normal mode
 .include $ROOT/spice/lands_analog.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-rtm vdd tm 10k
-rrefout vdd refout 10k
+vtm tmdrive 0 0
+rtm tmdrive tm 10k
+vrefout refoutdrive 0 0
+rrefout refoutdrive refout 10k
 rtester atest 0 1g
 xana vdd 0 tm refout atest refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
@@ -12,14 +14,20 @@ xana vdd 0 tm refout atest refok
 
 .control
 set num_threads=1
-op
-let atest_loaded = v(atest)
 
-* tester lifted, the tap is then loaded by nothing but the open mux
-alter rtester = 1e15
+* normal mode, the tester on an isolated pad
 op
-let tap_unloaded = v(xana.xcore.tap15)
-let error = (op1.atest_loaded - tap_unloaded)*1000
-echo "error_mv = $&error"
+let tap_normal = v(xana.xcore.tap15)
+let supply = v(vdd)
+echo "tap15_normal_v = $&tap_normal"
+
+* tm and refout high, tap 15 out on atest
+alter vtm dc = $&supply
+alter vrefout dc = $&supply
+op
+let atest_refout = v(atest)
+echo "atest_refout_v = $&atest_refout"
+let error_mv = (atest_refout - op1.tap_normal)*1000
+echo "error_mv = $&error_mv"
 .endc
 .end

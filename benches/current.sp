@@ -1,37 +1,55 @@
-LANDS supply current while converting
+LANDS supply current while converting: clock and encoder running, VDD crossing thresholds
 .include $ROOT/spice/lands_analog.spice
+.include $ROOT/benches/logic.inc
 
-* 40 mV of slow ripple, so the comparators next to the supply keep switching
-vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd} 450u {vdd+0.02} 950u {vdd-0.02} 1200u {vdd})
+* power-up and settling, then three 200 us triangles of +-60 mV around vdd; at tt
+* they cross thresholds 11 to 13 (1.76 V to 1.84 V) six times each
+.param swing=60m
+vsupply supply 0 pwl(0 0 10u {vdd} 200u {vdd}
++ 250u {vdd+swing} 350u {vdd-swing} 400u {vdd}
++ 450u {vdd+swing} 550u {vdd-swing} 600u {vdd}
++ 650u {vdd+swing} 750u {vdd-swing} 800u {vdd})
 rsupply supply vdd 10
+
+vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock clk 1k
+* power-on reset of the always-on domain, held low below 1.0 V
+bpor por 0 v = v(vdd) > 1.0 ? v(vdd) : 0
+rpor por rst_n 10k
+cpor rst_n 0 100f
 rtm tm 0 10k
 rrefout refout 0 10k
 ratest atest 0 1g
 xana vdd 0 tm refout atest refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
-cload1 therm1 0 7f
-cload2 therm2 0 7f
-cload3 therm3 0 7f
-cload4 therm4 0 7f
-cload5 therm5 0 7f
-cload6 therm6 0 7f
-cload7 therm7 0 7f
-cload8 therm8 0 7f
-cload9 therm9 0 7f
-cload10 therm10 0 7f
-cload11 therm11 0 7f
-cload12 therm12 0 7f
-cload13 therm13 0 7f
-cload14 therm14 0 7f
-cload15 therm15 0 7f
+
+* the encoder under d_cosim draws nothing from vdd, so vsupply carries the analog current alone
+xlogic vdd clk rst_n refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ code0 code1 code2 code3 lands_logic
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/lands_encoder.vvp"]
 
 .control
 set num_threads=1
-save i(vsupply)
-tran 0.5u 1200u
-meas tran supply_current avg i(vsupply) from=200u to=1200u
-let ivdd = -supply_current*1e6
-echo "ivdd_ua = $&ivdd"
+save i(vsupply) v(code0) v(code1) v(code2) v(code3)
+tran 0.5u 800u
+let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
+let supply_current = 1
+let code_min = -1
+let code_max = -1
+meas tran supply_current avg i(vsupply) from=200u to=800u
+meas tran code_min min code from=200u to=800u
+meas tran code_max max code from=200u to=800u
+echo "code_min = $&code_min"
+echo "code_max = $&code_max"
+if code_max > code_min and supply_current < 0
+  let ivdd_ua = -supply_current*1e6
+  echo "ivdd_ua = $&ivdd_ua"
+else
+  * no current, or no threshold crossed, so not a figure taken while converting
+  echo "ivdd_ua = nan"
+end
 .endc
 .end

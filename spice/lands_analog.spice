@@ -29,8 +29,8 @@ xcmp13 VDD VSS SENSE TAP13 NBIAS PBIAS THERM13 lands_cmp
 xcmp14 VDD VSS SENSE TAP14 NBIAS PBIAS THERM14 lands_cmp
 xcmp15 VDD VSS SENSE TAP15 NBIAS PBIAS THERM15 lands_cmp
 
-* supply monitor for refok, high below 1.166 V; an unbiased comparator reads
-* high too, so refok waits for the comparator bias
+* supply monitor for refok, high below 1.166 V; note that with no bias its
+* output is left to leakage, so the hold-off must cover the bias settling
 xcmplow VDD VSS TAP1 DIVLOW NBIAS PBIAS SUPPLYLOW lands_cmp
 
 * wire loads between the blocks, a row of 15 comparators at 20 um pitch;
