@@ -123,3 +123,63 @@ VDD by three cycles plus the analog delay, and the 20 us sag read up to
 4 codes above ideal (ss_cold). One sampling flop per input brought the
 latency to two cycles plus the analog delay, and the sag bench now reads
 1 code at tt and ss_cold, judged at every instant of both sags.
+
+Zero-current state in the block-alone bench
+-------------------------------------------
+
+The analog configuration's bench drives lands_ref without lands_startup,
+and a 1 uA pull on the gate line for 20 us made the core overshoot (tap 15
+near 1.76 V) and fall back to its zero-current state after the release,
+ending with tap 15 at 62 mV. The bench now pulls 0.3 uA and fades the pull
+out over 50 us, and the extracted core settles at 641 mV at every corner.
+
+Latch-up spacing in the first layout
+------------------------------------
+
+The first drawn core had nfet diffusion in the bottom row more than 15 um
+from a substrate tap (41 LU.2 markers in the KLayout deck). A substrate tap
+strip now runs over that row, broken around the detector's pfet well.
+
+Split amplifier inputs in the first layout
+------------------------------------------
+
+The detector's straps on the shared tracks did not reach the core's
+segments, so LVS found VA, VB and KS split into separate nets. The straps
+now run to the drops of the routing corridor.
+
+Tap 15 switch too resistive at ss_cold
+--------------------------------------
+
+The first T switch on the tap 15 path had a standard nfet and a W 2 lvt
+pfet next to TAP15, about 1 Mohm at 1.3 V and 0 C, because the pfet's well
+at VDD back-biases it and the standard nfet has almost no gate drive at
+0.64 V. The atest error reached -1.18 mV. The inner pfet is now W 10 and
+the outer W 4, and the error is -0.74 mV.
+
+Slow sense pole with a larger comparator pair
+---------------------------------------------
+
+A 20 um2 comparator pair (W 10, L 2) gave the tail headroom at tap 1 but
+roughly doubled each comparator's input capacitance, and the sense pole
+fell from 300 kHz to 188 kHz. The pair is now W 8, L 1.25 in two fingers
+at the old 10 um2, with 31 mV of tail headroom at ss_cold and 1.36 V and
+the sense pole at 323 kHz. The mismatch sigmas at tt did not grow.
+
+Comparator bench delay understated
+----------------------------------
+
+The comparator bench loaded SENSE with 0.2 pF and fed its taps through
+150 kohm, which hid about 0.25 us of delay. It now loads SENSE with 0.7 pF
+for the other fourteen inputs and their wire, and takes its taps from a
+48-unit res_high_po string.
+
+REFOK high near 0.88 V at sf, 0 C
+---------------------------------
+
+In the crossing runs (``make crossings``) the drop-out sweep at sf, 0 C
+left REFOK high from about 0.885 V to 0.87 V, where the core sits at about
+40 % of its current. The loop error there is under 3 mV, so the window
+reads regulation, the supply comparator no longer works, and the kick's
+ten-device pull-up is too weak at that supply to raise KICK against the
+release device. This lies below the 1.0 V at which the domain's power-on
+reset holds the encoder, and it stays open in signoff/pending.
