@@ -12,36 +12,7 @@ set decimals {
     vdd_1pct_v 4 refok_margin_mv 2 refok_false_points 0
 }
 
-set misses {}
-if {[file exists tests/misses.txt]} {
-    set channel [open tests/misses.txt r]
-    foreach line [split [read $channel] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line ne ""} {
-            lappend misses $line
-        }
-    }
-    close $channel
-}
-
-set passed 0
-set failed 0
-set unlisted 0
-
-proc report {name why} {
-    global misses passed failed unlisted
-    if {$why eq ""} {
-        puts "ok $name"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "miss $name"
-        incr failed
-    } else {
-        puts "FAIL $name: $why"
-        incr failed
-        incr unlisted
-    }
-}
+source [file join $root tests report.tcl]
 
 # post.tcl as a subprocess, with the sign-off variables set only as given
 proc post {arguments {environment {}}} {
@@ -437,5 +408,4 @@ if {[catch {exec $tclsh tests/cases/make_cases.tcl $scratch 2>@1} message]} {
 file delete -force $scratch
 report cases_current $why
 
-puts "$passed passed, $failed failed"
-exit [expr {$unlisted > 0}]
+finish

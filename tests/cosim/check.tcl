@@ -42,43 +42,7 @@ set checks {
 }
 set stop 276.0
 
-set misses {}
-if {[file exists [file join $root tests misses.txt]]} {
-    set channel [open [file join $root tests misses.txt] r]
-    foreach line [split [read $channel] \n] {
-        set line [string trim [lindex [split $line #] 0]]
-        if {$line ne ""} {
-            lappend misses $line
-        }
-    }
-    close $channel
-}
-
-set passed 0
-set failed 0
-set unlisted 0
-
-proc report {name why} {
-    global misses passed failed unlisted
-    set name cosim_$name
-    if {$why eq ""} {
-        puts "ok $name"
-        incr passed
-    } elseif {$name in $misses} {
-        puts "miss $name"
-        incr failed
-    } else {
-        puts "FAIL $name: $why"
-        incr failed
-        incr unlisted
-    }
-}
-
-proc finish {} {
-    global passed failed unlisted
-    puts "$passed passed, $failed failed"
-    exit [expr {$unlisted > 0}]
-}
+source [file join $root tests report.tcl]
 
 proc code_at {time code microseconds} {
     set t [expr {$microseconds * 1e-6}]
@@ -101,7 +65,7 @@ proc code_at {time code microseconds} {
 
 set image [file join $root build lands_encoder.vvp]
 if {![file isfile $image]} {
-    report run "$image is missing, run make cosim"
+    report cosim_run "$image is missing, run make cosim"
     finish
 }
 
@@ -118,7 +82,7 @@ set status [catch {
 # the encoder's ports unconnected, so its warnings fail the run as well.
 if {$status != 0 || [regexp -nocase {error|warning|mismatched} $log]} {
     puts [join [lrange [split $log \n] end-20 end] \n]
-    report run "ngspice failed"
+    report cosim_run "ngspice failed"
     file delete -force $folder
     finish
 }
@@ -127,16 +91,16 @@ if {[catch {
     set time [measure::time_column $table]
     set code [measure::column $table code]
 } message]} {
-    report run $message
+    report cosim_run $message
     file delete -force $folder
     finish
 }
 file delete -force $folder
 if {[llength $time] < 2 || [lindex $time end] < $stop * 1e-6 - 1e-12} {
-    report run "the run ends before $stop us"
+    report cosim_run "the run ends before $stop us"
     finish
 }
-report run ""
+report cosim_run ""
 
 # known codes
 
@@ -148,7 +112,7 @@ foreach {name microseconds allowed} $checks {
             set why ""
         }
     }
-    report $name $why
+    report cosim_$name $why
 }
 
 # An input that meets the clock edge must still give a whole code, because
@@ -161,6 +125,6 @@ for {set n 0} {$n + 0.9 < $stop} {incr n} {
         break
     }
 }
-report whole_codes $why
+report cosim_whole_codes $why
 
 finish
