@@ -225,12 +225,13 @@ Revised plan
        and REFOUT low.
      - The atest row and the mux leakage record run.
 
-The hold-off count comes from the startup bench at the three corners. The
-last rise of REFOK after a supply ramp or sag is followed by up to 33 us
-(tt, 1.98 V, after a sag to 0 V) before tap 15 stays within 1 % of its
-final value, so 48 cycles cover it with 15 us to spare. The code then
-appears at most 107 us after the start of a 10 us ramp (ramp bench,
-ss_cold, 1.98 V), within the ramp row's 150 us.
+The hold-off count comes from the startup bench at the three corners
+(schematic core, runs made while sizing the window). The last rise of
+REFOK after a supply ramp or sag is followed by up to 33 us (tt, 1.98 V,
+after a sag to 0 V) before tap 15 stays within 1 % of its final value, so
+48 cycles cover it with 15 us to spare. With the hold-off, the ramp row
+reads at most 93.5 us (ff_hot, 1.98 V, the sign-off run named in the
+README), within its 150 us.
 
 Fail-safe code
 --------------

@@ -14,46 +14,64 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
  VDD ──┬──────────────────────────────────────────────────┐
        │                                                  │
    lands_div ── DIV ──┐                               lands_ref ── TAP1..TAP15, REFOK
-                      ├── lands_mux ── SENSE ──┐          │   └── IBIAS ── lands_bias ── NBIAS, PBIAS
- ATEST ───────────────┘    │    └── TAP15 ── ATEST         │   └── lands_startup
-              TM, REFOUT ──┘                   │
-                            15 x lands_cmp (SENSE against TAPk) ── THERM[15:1]
+       │              ├── lands_mux ── SENSE ──┐          │   └── IBIAS ── lands_bias ── NBIAS, PBIAS
+       │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK
+       │     TM, REFOUT ───┘                   │          │
+       │                    15 x lands_cmp (SENSE against TAPk) ── THERM[15:1]
+       └── DIVLOW ───────── lands_cmp (TAP1 against DIVLOW) ── SUPPLYLOW ── lands_ref
                                                │
-        CLK, RST_N, REFOK ── lands_encoder (synchronisers, ones count, register) ── CODE[3:0]
+        CLK, RST_N, REFOK ── lands_encoder (sampling flops, hold-off, ones count, register) ── CODE[3:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and
-was made by `signoff run signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold
-(1.3 V, 0 C, high resistance) and ff_hot (1.98 V, 70 C, low resistance),
-with the rows' own supply and temperature points. The verdict of that run
-is SIGNOFF OPEN, because the rows and parts in signoff/pending are open.
+Every figure below was made by the `.ci/run` of commit "Share the case
+counting of the two test runners" on a clean clone, with `signoff run
+signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
+resistance) and ff_hot (1.98 V, 70 C, low resistance) and the rows' own
+supply and temperature points. In that configuration lands_ref is the
+extracted layout (capacitance only) and every other block is its
+schematic. The verdict is SIGNOFF OPEN, because the model, logic and flow
+rows in signoff/pending are not built. `signoff run signoff/lands_ref.toml`
+(the drawn core alone) gave SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| transfer_typ, each transition minus nominal | within 20 mV | 3.4 mV | tt | met |
-| transfer_corners | within 70 mV | 9.9 mV | ss_cold, 70 C | met |
-| ramp, settling after a 10 us ramp | 150 us | 38.5 us | ff_hot, 1.98 V | met |
-| mismatch, sigma of each transition (30 samples) | 30 mV | 18.5 mV (transition 13) | tt | met |
+| transfer_typ, each transition minus nominal | within 20 mV | 4.93 mV | tt | met |
+| transfer_corners | within 70 mV | 11.44 mV | ss_cold, 70 C | met |
+| ramp, settling after a 10 us ramp | 150 us | 93.5 us | ff_hot, 1.98 V | met |
+| excess_ramp, code above the ideal code of the last 4 us | 2 codes | 0 | every corner | met |
+| sag, the same through sags to 0.6 V in 2 ms and 20 us | 2 codes | 0 | every corner | met |
+| brownout, the same through a sag to 0.9 V with RST_N high | 2 codes | 0 | every corner | met |
+| mismatch, sigma of each transition (30 samples) | 30 mV | 21.5 mV (transition 15) | tt | met |
 | tempco, box method on tap 15 | 120 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | tempco_stretch | 60 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | line_stretch, tap 15 from 1.36 V to 1.98 V | within 5 mV | 0.15 mV | ff_hot | met |
-| loop_stability, phase margin | at least 45 deg | 55.9 deg | ss_cold, 1.98 V | met |
-| startup, settling after the supply ramp | 100 us | 64.4 us | ff_hot, 1.3 V | met |
-| current, mean while converting | 8 uA | 6.25 uA | tt | met |
-| atest, ATEST minus tap 15 into 1 Gohm | within 2 mV | -0.52 mV | ss_cold | met |
-| tester, ATEST-ramp transitions times three minus nominal | within 70 mV | 5.0 mV | ff_hot | met |
+| loop_stability, phase margin | at least 45 deg | 51.1 deg | ss_cold, 1.98 V | met |
+| startup, settling after the supply ramp | 100 us | 72.1 us | tt, 1.3 V | met |
+| startup_mismatch (30 samples) | 100 us | 68.2 us | tt | met |
+| current, mean while converting | 8 uA | 6.74 uA | tt | met |
+| atest, ATEST in REFOUT mode minus tap 15 in normal mode, 1 Gohm load | within 2 mV | -0.74 mV | ss_cold | met |
+| dropout_vdd, VDD with tap 15 1% low | at most 1.25 V | 0.981 V | ss_cold | met |
+| dropout_refok, REFOK's fall above the tap's 2% point | at least 0 | 198 mV | ss_cold | met |
+| dropout_false, points with REFOK high and tap 15 2% low | 0 | 0 | every corner | met |
+| cmp_tail, tail headroom at tap 1, 1.36 V | at least 0 | 31.2 mV | ss_cold | met |
 | cmp_high, comparator high level | at least 90% of VDD | 100% | every corner | met |
 | cmp_low, comparator low level | at most 10% of VDD | 0.0004% | ff_hot | met |
-| sag, code above ideal below 1.36 V | 2 codes | 4 codes | ss_cold, 20 us sag | open |
+| tester, ATEST-ramp transitions times three minus nominal | within 70 mV | 5.5 mV | ff_hot | met |
+| tap15 of the drawn core alone (signoff/lands_ref.toml) | 633.6 to 646.4 mV | 641.4 mV | ff_hot | met |
 | model, logic_bench, logic_reset, flow rows | | not built | | open |
 
-The loop bench also prints the amplifier's output-floor margin (260 mV at
-ss_cold, 1.3 V) and its tail voltage (142 mV at ff_hot). The record runs
-in doc/records (`make records`, schematic) give tap 15 at 0.6397, 0.6410
-and 0.6422 V at 0, 27 and 70 C at tt, and a shift of tap 15 from 1.8 V to
-1.3 V of 0.013% at ss and 0.010% at sf, both at 0 C with low resistance.
+The atest row's reference tap is taken with TM and REFOUT low, which is
+stricter than the row's wording, so that leakage in REFOUT mode counts.
+The loop bench also prints the amplifier's tail voltage, which is lowest at
+ff_hot and 1.3 V (142 mV).
+The record runs in doc/records give tap 15 at 0.6397, 0.6410 and 0.6422 V
+at 0, 27 and 70 C at tt (reference alone, schematic), a shift of tap 15
+from 1.8 V to 1.3 V of 0.013% at ss and 0.010% at sf (0 C, low
+resistance, schematic), and no measurable threshold shift from the ATEST
+pad at either rail at ff, 70 C (under 1 uV, schematic). The crossing runs
+are in doc/records/crossings.txt.
 
 ## Pins
 
@@ -62,41 +80,69 @@ and 0.6422 V at 0, 27 and 70 C at tt, and a shift of tap 15 from 1.8 V to
 | VDD | supply | Always-on supply, measured and powering the macro, 1.3 V to 1.98 V |
 | VSS | ground | Ground and substrate |
 | CLK | input | 1 MHz conversion clock |
-| RST_N | input | Asynchronous active-low reset of the encoder, held low by the domain's power-on reset while VDD is below 1.0 V |
+| RST_N | input | Asynchronous active-low reset of the encoder |
 | TM | input | Test mode, the comparators sense ATEST in place of the divider |
 | REFOUT | input | With TM high, tap 15 is driven onto ATEST and the comparators sense the divider |
-| ATEST | analog | Test pad, forced or read by the tester |
-| CODE[3:0] | output | Number of thresholds below VDD, registered on CLK, 0 while the reference is out of regulation |
+| ATEST | analog | Test pad, forced or read by the tester, isolated by clamped T switches in normal mode |
+| CODE[3:0] | output | Number of thresholds below VDD, registered on CLK, 0 while the reference is not ready |
 
-The code follows VDD with a latency of three clock cycles plus the
-comparator delay. REFOK from the reference's regulation detector is
-synchronised like the comparator outputs and forces code 0 while low, so a
-reference that has dropped out never reports a good supply.
+RST_N is assumed to come from the always-on domain's power-on reset, which
+holds it low while VDD is below 1.0 V. Above that, REFOK and the hold-off
+alone keep the code fail-safe, which the brown-out bench checks with RST_N
+held high through a sag to 0.9 V.
 
+The code follows VDD with a latency of two clock cycles plus the sense and
+comparator delay (about 1 us). REFOK is high only while the amplifier
+inputs of the reference sit within a window of about 6.5 mV of each other,
+the supply is above 1.166 V as read by a sixteenth comparator on the
+comparators' own bias lines, and the start-up kick has ended. REFOK low
+clears the hold-off at once and forces code 0 from the next clock edge.
+The code stays 0 until the sampled REFOK has been high for 48 cycles,
+which outlasts the reference's settling after power-up and sags. With CLK
+stopped the code holds, and it is valid from the second edge after CLK
+restarts.
 ## Blocks
 
 | Cell | Entry | Contents |
 |---|---|---|
-| lands_ref | xschem | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 200 nA bias copy, regulation detector |
+| lands_ref | xschem, drawn in Magic | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 200 nA bias copy, regulation window and the REFOK gate |
 | lands_startup | xschem | Kicks the mirror gate line low until tap 15 rises |
-| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 200 nA copy |
-| lands_div | xschem | Three equal res_high_po legs of 0.6 Mohm, 1 uA at 1.82 V |
-| lands_mux | xschem | lvt transmission gates with their own gates and inverters for TM and REFOUT |
+| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 200 nA copy, 100 nA a branch |
+| lands_div | xschem | Three equal res_high_po legs of 0.6 Mohm, 1 uA at 1.82 V, with DIVLOW at 35 of 90 segments |
+| lands_mux | xschem | Transmission gates with their own gates and inverters for TM and REFOUT, ATEST behind T switches clamped to VSS in normal mode |
 | lands_cmp | xschem | Five-transistor OTA with a subthreshold nfet_01v8_lvt pair, two current-starved stages tripping from the VDD side, output inverter |
-| lands_analog | SPICE | Analog top with fifteen comparators and estimated wire loads |
-| lands_encoder | SystemVerilog | Two-flop synchronisers, ones count, registered code |
+| lands_analog | SPICE | Analog top with fifteen threshold comparators, the supply comparator for REFOK and estimated wire loads between the blocks |
+| lands_encoder | SystemVerilog | One sampling flop an input, hold-off counter, ones count, registered code |
 
 The schematics are written by xschem/generate.tcl and committed beside it.
 Every resistor is res_high_po_0p69, one unit 0.69 um by 27.2 um (the
 divider uses 40.8 um segments).
 
+## Layout
+
+lands_ref is drawn by layout/lands_ref.tcl, a Magic script run in batch
+(`make layout`, output in build/layout). It measures 301.1 um by 96.2 um
+(28,969 um2). The 255 resistor units (251 and two dummies at each end) lie
+in one row in one orientation, with R1, both R2 and Rref spread evenly and
+mirrored about the centre, so that their centroids agree within 0.03 um.
+The pnp units form a 5 x 5 array with Q1 at the centre. The mirrors are
+placed M1 M2 M3 M4 M3 M2 M1 behind a dummy, and the amplifier pair and
+loads in ABBA order. The core passes DRC in both decks and LVS in
+signoff/lands_ref.toml, and every bench of signoff/lands.toml simulates it
+extracted (capacitance only).
+
+![lands_ref as drawn](doc/lands_ref.png)
+
+The plot is rendered by layout/render.py with KLayout's Python module
+(`make doc/lands_ref.png`).
 ## Running
 
 The kit is read from `$PDK_ROOT/sky130A`. The tools used are ngspice 45 with
 its d_cosim code model and Icarus Verilog (the encoder runs under d_cosim in
-the whole-circuit benches), xschem, Tcl 8.6 and GNU make. The sign-off
-command `signoff` is a tool that the project needs. It judges every row of
-the specification, and only its verdict SIGNOFF PASS is signed off.
+the whole-circuit benches), xschem, Magic, Netgen and KLayout, Tcl 8.6 and
+GNU make. The sign-off command `signoff` is a tool that the project needs.
+It judges every row of the specification, and only its verdict SIGNOFF PASS
+is signed off.
 
 On a fresh machine two commands do all the set-up:
 
@@ -105,14 +151,27 @@ make transfer     # VDD sweep at typical, 27 C: the fifteen transitions and the 
 .ci/run           # build, signoff run on each configuration, pending list, own tests
 ```
 
-The project's own tests are `make test`: the measurement scripts against
-known cases in tests/cases, and the encoder's port order under d_cosim.
-Longer runs outside CI are `make records` (the reference alone over
-temperature, and its drop-out at ss and sf, 0 C, low resistance), recorded
-in doc/records.
+`make all` writes the netlists, the encoder's Icarus image and the drawn
+core's GDS. signoff/lands.toml judges the whole macro (kind models, with
+lands_ref extracted), and signoff/lands_ref.toml the drawn core alone (kind
+analog: DRC, LVS and tap 15 at each corner). The project's own tests are
+`make test`: the measurement scripts against known cases in tests/cases,
+and the encoder under d_cosim through the benches' bridge harness.
+
+Longer runs outside CI are recorded in doc/records, each file saying which
+target wrote it:
+
+| Target | Runs |
+|---|---|
+| `make records` | The reference alone over temperature at tt, its drop-out from 1.45 V to 1.2 V at ss and sf, 0 C, low resistance, and the mux leakage at ff, 70 C (schematic) |
+| `make crossings` | The cmp, atest, line, loop, startup, dropout and ramp benches at ss and ff at 1.3 V, passives against transistors, and sf and fs at 0 C and 70 C (lands_ref extracted) |
+| `make doc/lands_ref.png` | The plot of the drawn core |
 
 ## Open items
 
 Rows not met yet and parts not built yet are listed in signoff/pending,
-which CI prints. Design failures met on the way are in doc/failures.rst and
-the design review's findings in doc/design_review.rst.
+which CI prints. The model, the logic bench, the reset test, the OpenROAD
+flow and the datasheet are not built. In the crossing runs, REFOK reads
+high for about 15 mV of VDD near 0.88 V at sf, 0 C, below the 1.0 V power-on
+reset (see doc/failures.rst). Design failures met on the way are in
+doc/failures.rst and the design review's findings in doc/design_review.rst.
