@@ -140,7 +140,9 @@ whole-circuit runs.
      - The comparator tail had 25 to 29 mV of drain voltage against 41 mV
        of saturation voltage at tap 1, ss_cold, 1.36 V.
      - serious
-     - See the comparator's sizes in its schematic.
+     - Pair W/L from 0.4 to 6.4 at the same 10 um2 (W 8, L 1.25, two
+       fingers) and tail W 10, L 4 at 100 nA, which gives 31 mV of
+       headroom there and keeps the sense pole at 323 kHz.
      - The cmp_tail row at 1.36 V.
    * - L4
      - Three clock cycles plus the sense and comparator delay exceeded the

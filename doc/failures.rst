@@ -121,8 +121,10 @@ Sag latency
 With two synchroniser flops and the registered code, the converter trailed
 VDD by three cycles plus the analog delay, and the 20 us sag read up to
 4 codes above ideal (ss_cold). One sampling flop per input brought the
-latency to two cycles plus the analog delay, and the sag bench now reads
-1 code at tt and ss_cold, judged at every instant of both sags.
+latency to two cycles plus the analog delay, and the sag bench read 1 code
+at tt and ss_cold, judged at every instant of both sags. With the
+comparator's delay about halved (tail headroom below), it reads 0 at every
+corner.
 
 Zero-current state in the block-alone bench
 -------------------------------------------
