@@ -44,9 +44,7 @@ module lands_encoder #(
     always_ff @(posedge CLK or negedge refok_clear_n) begin
         if (!refok_clear_n)
             hold <= '0;
-        else if (!refok_sample)
-            hold <= '0;
-        else if (hold != HOLD_BITS'(HOLD_CYCLES))
+        else if (refok_sample && hold != HOLD_BITS'(HOLD_CYCLES))
             hold <= hold + 1'b1;
     end
 
