@@ -25,8 +25,9 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit "Share the case
-counting of the two test runners" on a clean clone, with `signoff run
+Every figure below was made by the `.ci/run` of commit "Drop the hold-off's
+clear on a low sample, which the asynchronous clear already covers" on a
+clean clone (the run of the commit before it gave the same table), with `signoff run
 signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
 resistance) and ff_hot (1.98 V, 70 C, low resistance) and the rows' own
 supply and temperature points. In that configuration lands_ref is the
