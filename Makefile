@@ -14,6 +14,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# schematic figures for the datasheet
+# xschem writes SVG without a display, and rsvg-convert from the Debian
+# package librsvg2-bin turns it into PNG
+SCHEMATIC_FIGURES := doc/lands_cmp_schematic.png doc/lands_ref_schematic.png
+SCHEMATIC_WIDTH ?= 2500
+
+.PHONY: schematics
+
+schematics: $(SCHEMATIC_FIGURES)
+
+doc/%_schematic.png: xschem/%.sch
+	@command -v rsvg-convert > /dev/null || { apt-get update && apt-get install -y librsvg2-bin; }
+	@mkdir -p build/schematics $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command 'lassign [xschem get bbox] x1 y1 x2 y2; xschem print svg $(CURDIR)/build/schematics/$*.svg [expr {int($$x2 - $$x1) + 120}] [expr {int($$y2 - $$y1) + 120}] [expr {$$x1 - 60}] [expr {$$y1 - 60}] [expr {$$x2 + 60}] [expr {$$y2 + 60}]' $<
+	rsvg-convert -b white -w $(SCHEMATIC_WIDTH) build/schematics/$*.svg -o $@
+
 cosim: build/lands_encoder.vvp
 
 build/lands_encoder.vvp: rtl/lands_encoder_cosim.sv rtl/lands_encoder.sv

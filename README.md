@@ -115,8 +115,8 @@ restarts.
 | lands_analog | SPICE | Analog top with fifteen threshold comparators, the supply comparator for REFOK and estimated wire loads between the blocks |
 | lands_encoder | SystemVerilog | One sampling flop an input, hold-off counter, ones count, registered code |
 
-The schematics are written by xschem/generate.tcl and committed beside it.
-Every resistor is res_high_po_0p69, one unit 0.69 um by 27.2 um (the
+The leaf cells are drawn in xschem with wires, the resistor strings, the
+pnp pair and the series stacks as bus instances. Every resistor is res_high_po_0p69, one unit 0.69 um by 27.2 um (the
 divider uses 40.8 um segments).
 
 ## Layout
