@@ -226,6 +226,33 @@ Revised plan
      - Middle nodes clamped to VSS, and the atest reference taken with TM
        and REFOUT low.
      - The atest row and the mux leakage record run.
+   * - P3
+     - No sky130hd library reaches 1.98 V. The fastest are at 1.95 V, and
+       at high supply the cold one is about 4 % faster (dfxtp_1 clock to
+       output 0.166 ns at -40 C against 0.172 ns at 100 C).
+     - moderate
+     - The flow's fast corner is ff_n40C_1v95 and its slow corner
+       ss_n40C_1v28, each with its reason in flow/config.mk. The 5 %
+       derate covers 1.95 V to 1.98 V.
+     - The flow_setup and flow_hold rows, each printed at both corners.
+   * - P4
+     - A logic bench around a model that re-implements the encoder cannot
+       catch a fault in the RTL.
+     - serious
+     - The model covers the analog part only and instantiates
+       rtl/lands_encoder.sv. The bench's expected code is written apart
+       from the RTL.
+     - The logic_bench row, and the planted fault ones_count_short, which
+       the row must catch.
+   * - P5
+     - With CLK stopped, CODE is a frozen register. A sag while the clock
+       is stopped leaves the last code in place, and the first edge after
+       restart loads a stale sample.
+     - moderate
+     - The datasheet states that the code holds while CLK is stopped and
+       is valid from the second edge after restart.
+     - The logic_bench row, whose bench stops the clock with and without
+       a supply change and checks exactly that rule.
 
 The hold-off count comes from the startup bench at the three corners
 (schematic core, runs made while sizing the window). The last rise of

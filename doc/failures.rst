@@ -185,3 +185,72 @@ reads regulation, the supply comparator no longer works, and the kick's
 ten-device pull-up is too weak at that supply to raise KICK against the
 release device. This lies below the 1.0 V at which the domain's power-on
 reset holds the encoder, and it stays open in signoff/pending.
+
+Model fit with the loop open
+----------------------------
+
+The first reference deck of the model fit left the amplifier output (EAO)
+apart from the mirror gate line (PG), which lands_analog ties together.
+With the loop open every tap followed VDD (tap 15 at 1.9 V on a 1.93 V
+supply), and the comparator deck found no offset. Both fit decks now tie
+EAO to PG.
+
+Comparator offset from a dc sweep
+---------------------------------
+
+A dc sweep of the comparator input in 0.1 mV steps needed gmin stepping at
+nearly every point and took about four minutes a common mode. The fit now
+ramps the input 10 mV either side of the tap and back through the
+divider's 0.4 Mohm and 0.7 pF, and takes the mean of the two crossings,
+which cancels the delay. It runs in seconds.
+
+Fit output in the project root
+------------------------------
+
+ngspice writes its tables into its working folder, so the first fit runs
+left reference.dat and the offset tables in the project root. The fit
+script now changes into the run folder before it starts ngspice.
+
+No dead-core point above 0.5 V
+------------------------------
+
+The fit first placed the model's dead core where tap 15 falls to 5 % of
+its value, which the sweep never reaches above 0.5 V (8.7 mV at 0.51 V,
+tt). The model's fall below drop-out is now a line through the 1 % point
+and the point where tap 15 is at half its value.
+
+Model reader in Icarus
+----------------------
+
+Icarus 13 rejected a case statement on a string and an associative array
+indexed by string inside a task. The parameter reader uses an if chain and
+counts the values read, so a missing or repeated name stops the run.
+
+Flow port buffers
+-----------------
+
+The stock flow's buffer_ports picked sky130_fd_sc_hd__clkdlybuf4s50_1, a
+delay cell of 3.9 ns at the slow corner, for all 21 ports. The config now
+names buf_2 (BUFFER_PORTS_ARGS), which also cut the area from 1500 um2 to
+1391 um2. The timing script treats a check_setup report of unconstrained
+inputs as an error, so a missing input delay cannot show up as good slack.
+
+Logic bench forces
+------------------
+
+Icarus rejected a force from inside a task onto the model's internal
+nets, so the logic testbench forces the encoder's THERM and REFOK ports,
+which are the same nets. A check that the fitted thresholds were in order
+stopped the bench on a valid model, because the expected code only counts
+the thresholds below VDD; it was removed.
+
+Schematic export without a display
+----------------------------------
+
+xschem refused PNG export without an X server, and its SVG export used a
+fixed view. ``make schematics`` frames the SVG from the sheet's bounding
+box and converts it with rsvg-convert. While the cells were redrawn, a
+gate line run straight through a row of kit transistors would also have
+joined each bulk pin on the same line, because xschem connects a pin
+anywhere along a wire; the gate line now runs above the sources with
+short drops to each gate.

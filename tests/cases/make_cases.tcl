@@ -509,3 +509,104 @@ write_text error_falling_sweep transfer $header[join [lrange [split $good \n] 2 
 write_text error_no_sweep transfer $header[join [lrange [split $good \n] 0 2] \n]\n
 write_text error_time_backwards ramp $header[string map {1.00000000e-05 -1.00000000e-05} $good]
 write_waveforms error_no_ramp ramp 100 10 {vdd code refok} {{0 1.8 100 1.8} {0 15 100 15} {0 1.8 100 1.8}}
+
+# model fit
+
+# The comparator input ramps 20 mV up and back at 2 mV/us, and the output
+# switches 1.2 mV above the 0.45 V tap going up and 0.8 mV above it coming
+# down, so the offset is 1.0 mV.
+proc offset_case {case up down} {
+    set rise [expr {($up - 0.44) / 0.002}]
+    set fall [expr {10.0 + (0.46 - $down) / 0.002}]
+    set out [steps 0 [list $rise 1.36 $fall 0] 20]
+    write_waveforms $case offset 20 0.5 {vdd sense tap out} \
+        [list {0 1.36 20 1.36} {0 0.44 10 0.46 20 0.44} {0 0.45 20 0.45} $out]
+}
+offset_case model_offset 0.4512 0.4508
+offset_case model_offset_negative 0.4492 0.4488
+set out [steps 0 {5.6 1.36} 20]
+write_waveforms model_offset_stuck offset 20 0.5 {vdd sense tap out} \
+    [list {0 1.36 20 1.36} {0 0.44 10 0.46 20 0.44} {0 0.45 20 0.45} $out]
+write_waveforms model_offset_no_output offset 20 0.5 {vdd sense tap} \
+    {{0 1.36 20 1.36} {0 0.44 10 0.46 20 0.44} {0 0.45 20 0.45}}
+
+# Dc sweep from 2.0 V to 0.4 V in 5 mV steps. The divider is exactly a third,
+# tap k sits at a third of (threshold k + k mV) with a slope of (15 - k)/14
+# mV/V about that threshold, and every tap scales down linearly from 0.9 V to
+# zero at 0.4 V. REFOK is at half the supply exactly at 1.165 V.
+proc reference_rows {columns} {
+    set rows {}
+    for {set i 0} {$i <= 320} {incr i} {
+        set volts [expr {2.0 - 0.005 * $i}]
+        set scale [expr {$volts >= 0.9 ? 1.0 : ($volts - 0.4) / 0.5}]
+        set refok [expr {$volts > 1.16501 ? $volts : ($volts > 1.16499 ? $volts / 2.0 : 0.0)}]
+        set row [list $volts [expr {$volts / 3.0}] $refok]
+        for {set k 1} {$k <= 15} {incr k} {
+            set centre [expr {[threshold $k] + 0.001 * $k}]
+            set slope [expr {0.001 * (15 - $k) / 14.0}]
+            lappend row [expr {$scale * ($centre / 3.0 + $slope * ($volts - $centre))}]
+        }
+        lappend rows [lrange $row 0 [expr {[llength $columns] - 1}]]
+    }
+    return $rows
+}
+set columns {vdd div refok}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend columns tap$k
+}
+write_table model_reference reference $columns [reference_rows $columns]
+write_table model_reference_rising reference $columns [lreverse [reference_rows $columns]]
+write_table model_reference_no_tap reference [lrange $columns 0 end-1] [reference_rows [lrange $columns 0 end-1]]
+
+# Power-up to 1.61 V in 10 us with REFOK at 45 us, then a supply step at
+# 160 us and back at 180 us. The sense node moves 20 mV in 2 us each way
+# from 0.53 V, about tap 8 at 0.5467 V, and the comparator output follows the 1 mV
+# offset crossing by 0.8 us rising and 0.4 us falling.
+proc timing_case {case rise fall} {
+    set crossing_up [expr {160.0 + (0.5477 - 0.53) / 0.01}]
+    set crossing_down [expr {180.0 + (0.55 - 0.5477) / 0.01}]
+    set therm [steps 0 [list [expr {$crossing_up + $rise}] 1.67 [expr {$crossing_down + $fall}] 0] 200]
+    write_waveforms $case sense 200 1 {vdd refok sense tap8 therm8} [list \
+        {0 0 10 1.61 160 1.61 160.01 1.67 180 1.67 180.01 1.61 200 1.61} \
+        [steps 0 {45 1.61} 200] \
+        {0 0 10 0.53 160 0.53 162 0.55 180 0.55 182 0.53 200 0.53} \
+        {0 0 10 0.5467 200 0.5467} \
+        $therm]
+}
+timing_case model_timing 0.8 0.4
+timing_case model_timing_early 0.8 -0.1
+
+# The supply sweeps from 1.30 V to 1.98 V and back at 1 mV/us. Comparator k
+# switches 2 mV above its transition going up and 2 mV below it coming down.
+# The transistor transitions are the nominal thresholds, and the model's lie
+# (k - 8) / 2 mV away. In model_sweep_stuck comparator 12 never switches back.
+proc sweep_therm {case offsets stuck} {
+    set waveforms [list {0 1.30 680 1.98 1360 1.30}]
+    set names vdd
+    for {set k 1} {$k <= 15} {incr k} {
+        set transition [expr {[threshold $k] + [lindex $offsets $k-1] / 1000.0}]
+        set up [expr {($transition + 0.002 - 1.30) / 0.001}]
+        set down [expr {680.0 + (1.98 - ($transition - 0.002)) / 0.001}]
+        set changes [list $up 1]
+        if {$k != $stuck} {
+            lappend changes $down 0
+        }
+        set points [steps 0 $changes 1360]
+        # outputs swing to the supply
+        set volts {}
+        foreach {t level} $points {
+            lappend volts $t [expr {$level * ($t <= 680 ? 1.30 + 0.001 * $t : 1.98 - 0.001 * ($t - 680))}]
+        }
+        lappend waveforms $volts
+        lappend names therm$k
+    }
+    write_waveforms $case sweep 1360 1 $names $waveforms
+}
+set nominal [lrepeat 15 0.0]
+set shifted {}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend shifted [expr {($k - 8) / 2.0}]
+}
+sweep_therm model_sweep_transistors $nominal 0
+sweep_therm model_sweep_model $shifted 0
+sweep_therm model_sweep_stuck $nominal 12

@@ -1,0 +1,39 @@
+LANDS model comparison: whole circuit with the encoder, VDD swept up and down at 1 mV/us
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/lands_analog.spice
+.include $ROOT/benches/logic.inc
+
+vsupply supply 0 pwl(0 0 10u 1.3 150u 1.3 830u 1.98 1510u 1.3)
+rsupply supply vdd 10
+
+* 1 MHz clock with 5 ns edges; reset follows the supply
+vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclock clock clk 1k
+rreset vdd rst_n 10k
+rtm tm 0 10k
+rrefout refout 0 10k
+ratest atest 0 1g
+xana vdd 0 tm refout atest refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
+
+xlogic vdd clk rst_n refok
++ therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ code0 code1 code2 code3 lands_logic
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/lands_encoder.vvp"]
+
+.control
+set num_threads=1
+save v(vdd) v(refok) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
+tran 0.1u 1510u 140u
+let vdd = v(vdd)
+let refok = v(refok)
+set wr_singlescale
+set wr_vecnames
+wrdata transistors.dat vdd refok therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15
+.endc
+.end
