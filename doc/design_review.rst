@@ -80,8 +80,13 @@ the specification was eased.
      - moderate
      - Loads at mirror density with 320 um2 a side, mirrors of 400 um2,
        resistor units 0.69 um wide.
-     - The mismatch rows. The per-device sensitivity run is not built yet
-       and stands in signoff/pending.
+     - The mismatch rows, and the sensitivity record (``make
+       sensitivity``, doc/records/sensitivity.txt). On the schematic at tt
+       it predicts 19.9 mV for threshold 15 from the reference alone,
+       with M2, M3 and the amplifier pair the largest terms. The mirrors
+       of 400 um2 and an amplifier gain of 5.7 to tap 15 (not 4.5) put the
+       reference about 3 mV over its budget line, and the whole chain at
+       about 24 mV against the 21.5 mV measured by the mismatch row.
    * - R8
      - The corner budget omitted centring and sweep lag and summed to 71 mV.
      - moderate
