@@ -254,3 +254,12 @@ gate line run straight through a row of kit transistors would also have
 joined each bulk pin on the same line, because xschem connects a pin
 anywhere along a wire; the gate line now runs above the sources with
 short drops to each gate.
+
+REFOK following a low supply in the fit
+---------------------------------------
+
+At ff_hot the fit stopped with REFOK rising before the supply reached its
+trip. Below about 0.3 V the REFOK gate's output follows the supply, so its
+first crossing of half the supply came within the first microsecond of the
+ramp. The fit now seeks REFOK's rise only after the supply has passed the
+trip, and fails if REFOK is already high there.

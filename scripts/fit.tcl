@@ -148,11 +148,14 @@ proc measure::fit_timing {table refok_trip offset} {
     set tap [column $table tap8]
     set therm [column $table therm8]
 
+    # REFOK can follow a supply of a few hundred mV before its gate works,
+    # so its rise is sought only after the supply reaches the trip
     set supply_up [time_of $table $time $vdd $refok_trip rise 0]
-    set refok_up [time_of $table $time [lmap ok $refok volts $vdd {expr {$ok - $volts / 2.0}}] 0.0 rise 0]
-    if {$refok_up < $supply_up} {
-        fail "REFOK in [dict get $table path] rises before the supply reaches $refok_trip V"
+    set refok_share [lmap ok $refok volts $vdd {expr {$ok - $volts / 2.0}}]
+    if {[level_value $table $time $refok_share $supply_up] >= 0} {
+        fail "REFOK in [dict get $table path] is high when the supply reaches $refok_trip V"
     }
+    set refok_up [time_of $table $time $refok_share 0.0 rise $supply_up]
 
     set before [level_value $table $time $sense [expr {$step_up - 0.1e-6}]]
     set after [level_value $table $time $sense [expr {$step_down - 0.1e-6}]]

@@ -558,7 +558,8 @@ write_table model_reference reference $columns [reference_rows $columns]
 write_table model_reference_rising reference $columns [lreverse [reference_rows $columns]]
 write_table model_reference_no_tap reference [lrange $columns 0 end-1] [reference_rows [lrange $columns 0 end-1]]
 
-# Power-up to 1.61 V in 10 us with REFOK at 45 us, then a supply step at
+# Power-up to 1.61 V in 10 us with REFOK at 45 us, after a glitch that
+# follows the supply near 0.08 V, then a supply step at
 # 160 us and back at 180 us. The sense node moves 20 mV in 2 us each way
 # from 0.53 V, about tap 8 at 0.5467 V, and the comparator output follows the 1 mV
 # offset crossing by 0.8 us rising and 0.4 us falling.
@@ -568,7 +569,7 @@ proc timing_case {case rise fall} {
     set therm [steps 0 [list [expr {$crossing_up + $rise}] 1.67 [expr {$crossing_down + $fall}] 0] 200]
     write_waveforms $case sense 200 1 {vdd refok sense tap8 therm8} [list \
         {0 0 10 1.61 160 1.61 160.01 1.67 180 1.67 180.01 1.61 200 1.61} \
-        [steps 0 {45 1.61} 200] \
+        {0 0 0.5 0.0805 0.6 0 44.995 0 45.005 1.61 200 1.61} \
         {0 0 10 0.53 160 0.53 162 0.55 180 0.55 182 0.53 200 0.53} \
         {0 0 10 0.5467 200 0.5467} \
         $therm]

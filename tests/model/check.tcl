@@ -78,6 +78,7 @@ report timing_pole [near sense_tau_ns [dict get $timing sense_tau_ns] 1264.24 0.
 report timing_delay [near compare_delay_ns [dict get $timing compare_delay_ns] 600.0 0.5]
 expect_failure timing_early {measure::fit_timing [table model_timing_early sense] 0.805 1.0} "moves before"
 expect_failure timing_refok_early {measure::fit_timing [table model_timing sense] 1.7 1.0} "crossing"
+expect_failure timing_refok_high {measure::fit_timing [table model_timing sense] 0.08 1.0} "is high when"
 
 # model against transistors: the model's transitions lie (k - 8) / 2 mV away
 proc errors {figures} {

@@ -167,6 +167,20 @@ target wrote it:
 | `make records` | The reference alone over temperature at tt, its drop-out from 1.45 V to 1.2 V at ss and sf, 0 C, low resistance, and the mux leakage at ff, 70 C (schematic) |
 | `make crossings` | The cmp, atest, line, loop, startup, dropout and ramp benches at ss and ff at 1.3 V, passives against transistors, and sf and fs at 0 C and 70 C (lands_ref extracted) |
 | `make doc/lands_ref.png` | The plot of the drawn core |
+| `make model CORNER=tt` | The model fitted at one corner and held against the whole circuit; writes doc/records/model_CORNER.txt (tt, ss_cold and ff_hot are recorded) |
+| `make thresholds` | The model fitted at tt, ss_cold and ff_hot over 0 to 70 C in 5 C steps, each on a VDD sweep from 1.3 V to 1.98 V |
+| `make sensitivity` | Each reference device's 1 mV threshold step and each resistor group's 1 % change, referred to VDD, with the mismatch sigma they predict (schematic, tt) |
+| `make startup-release` | Start-up over 30 mismatch samples at ss_cold, sf at 0 C and ff_hot, with the core current at the kick's release |
+| `make refok-bias` | The sixteenth comparator unbiased at the corners, and the bias settling against REFOK at power-up |
+| `make noise` | The threshold noise estimate from `.noise` of the reference, a comparator and the divider (schematic, tt) |
+| `make datasheet` | The plots of doc/datasheet.rst, from bench runs outside CI |
+| `make schematics` | The schematic figures of the comparator and the reference core |
+
+The logic has its own targets: `make logic` runs the self-checking
+testbench around the model and the encoder's reset test in Icarus, and
+`make flow` takes the encoder through the kit's OpenROAD flow on sky130hd
+and times it at ss_n40C_1v28 and ff_n40C_1v95. Both are command benches of
+signoff/lands.toml too.
 
 ## Open items
 
