@@ -184,7 +184,12 @@ left REFOK high from about 0.885 V to 0.87 V, where the core sits at about
 reads regulation, the supply comparator no longer works, and the kick's
 ten-device pull-up is too weak at that supply to raise KICK against the
 release device. This lies below the 1.0 V at which the domain's power-on
-reset holds the encoder, and it stays open in signoff/pending.
+reset holds the encoder. The pull-up is now four devices (about 290 nA at
+1.82 V and 37 nA at 1.3 V, tt), which raises KICK there. The drop-out
+sweep at sf, 0 C then shows no point with REFOK high and tap 15 more than
+2 % low, and the startup and dropout benches at the eight crossing corners
+and the three locked ones still pass (signoff sim of benches/records/
+crossings.toml on the changed cell, outside the project tree).
 
 Model fit with the loop open
 ----------------------------
