@@ -87,7 +87,7 @@ THRESHOLD_TEMPERATURES := 0,5,10,15,20,25,30,35,40,45,50,55,60,65,70
 
 thresholds: all
 	@mkdir -p doc/records
-	-signoff sim benches/records/model.toml thresholds --corner tt,ss_cold,ff_hot --at temp=$(THRESHOLD_TEMPERATURES) --samples 0 -j 6 --out build/thresholds > build/thresholds.log 2>&1
+	-signoff sim benches/records/model.toml thresholds --corner tt,ss_cold,ff_hot --at temp=$(THRESHOLD_TEMPERATURES) --samples 0 -j 4 --out build/thresholds > build/thresholds.log 2>&1
 	tclsh scripts/thresholds.tcl build/thresholds > doc/records/thresholds.txt
 
 # main job: the VDD sweep at typical, 27 C, whole circuit with the encoder
