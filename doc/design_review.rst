@@ -315,3 +315,17 @@ single-device runs of the kit's models.
      - REFOK low clears the sampling flop and the count at once, and the
        clear is released through the sampling flop.
      - The cosimulation test's REFOK dip between two clock edges.
+   * - F5
+     - With no bias current the sixteenth comparator's output is set by
+       leakage, and at 70 C (ff and fs) it settles at "supply fine" within
+       50 us. On the analog top REFOK pulses high for 0.2 us to 2.8 us
+       before the bias settles at tt, ff_hot and sf at 0 C, 1.98 V and at
+       ff_hot, 1.3 V.
+     - moderate
+     - None in the circuit. REFOK low clears the hold-off at once, so a
+       pulse cannot release the code, and a hold-off started at REFOK's
+       first rise still has at least 32 us to run once the bias has
+       settled.
+     - The REFOK bias record (``make refok-bias``,
+       doc/records/refok_bias.txt, lands_ref extracted), and the
+       excess_ramp and sag rows.
