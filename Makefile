@@ -182,3 +182,13 @@ startup-release: netlists
 	@test -d build/records/startup_release/spec/startup_release || { cat build/records/startup_release.log >&2; exit 1; }
 	tclsh scripts/startup_release.tcl build/records/startup_release > build/records/startup_release.txt
 	mv build/records/startup_release.txt doc/records/startup_release.txt
+
+# electrical characteristics table of the datasheet, from a sign-off run
+VALUES ?= build/signoff/lands/spec/values.csv
+RUN ?= the sign-off run in build/signoff/lands
+
+.PHONY: characteristics
+
+characteristics:
+	tclsh scripts/characteristics.tcl $(VALUES) "$(RUN)" > build/characteristics.rst
+	mv build/characteristics.rst doc/characteristics.rst

@@ -1,0 +1,353 @@
+LANDS supply monitor
+====================
+
+LANDS is an always-on supply monitor macro for the 1.8 V always-on domain,
+in SKY130. It reports its own supply as a 4-bit code in 40 mV steps, from
+code 0 below 1.36 V to code 15 above 1.92 V, and keeps working from 1.3 V
+to 1.98 V over 0 to 70 C with no trim. A current-summing bandgap feeds a
+tapped res_high_po string whose fifteen taps hold the thresholds divided by
+three. One third of VDD is compared with every tap at once, and a
+registered thermometer-to-binary encoder turns the comparator outputs into
+the code. A power controller can read the domain's voltage while the core
+sleeps, and a production tester can read all fifteen thresholds through
+the ATEST pad without moving VDD.
+
+Block diagram
+-------------
+
+::
+
+   VDD ──┬──────────────────────────────────────────────────┐
+         │                                                  │
+     lands_div ── DIV ──┐                               lands_ref ── TAP1..TAP15, REFOK
+         │              ├── lands_mux ── SENSE ──┐          │   └── IBIAS ── lands_bias ── NBIAS, PBIAS
+         │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK
+         │     TM, REFOUT ───┘                   │          │
+         │                    15 x lands_cmp (SENSE against TAPk) ── THERM[15:1]
+         └── DIVLOW ───────── lands_cmp (TAP1 against DIVLOW) ── SUPPLYLOW ── lands_ref
+                                                 │
+          CLK, RST_N, REFOK ── lands_encoder (sampling flops, hold-off, ones count, register) ── CODE[3:0]
+
+The reference (lands_ref) forces the Vbe difference of a 1:24
+pnp_05v5 pair across R1 with a subthreshold nfet_01v8_lvt error amplifier
+and adds a Vbe current through R2. Its pfet_01v8_lvt mirrors carry no diode
+above Vbe and the amplifier senses taps at about 0.8 of each R2, so the
+core stays in regulation down to about 1.0 V. R1, R2 and Rref are the same
+res_high_po unit in one orientation, so their spread and drift cancel in
+the ratio. Each comparator (lands_cmp) is a five-transistor OTA with a
+subthreshold nfet_01v8_lvt pair followed by current-starved stages that
+trip from the VDD side.
+
+.. figure:: lands_ref_schematic.png
+
+   Reference core as drawn in xschem (xschem/lands_ref.sch, ``make
+   schematics``): core, mirrors and amplifier above, regulation window and
+   REFOK gate below.
+
+.. figure:: lands_cmp_schematic.png
+
+   Comparator (xschem/lands_cmp.sch, ``make schematics``).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - Always-on supply, measured and powering the macro
+   * - VSS
+     - ground
+     - Ground and substrate
+   * - CLK
+     - input
+     - Conversion clock, 1 MHz
+   * - RST_N
+     - input
+     - Asynchronous active-low reset of the encoder
+   * - TM
+     - input
+     - Test mode: the comparators sense ATEST in place of the divider
+   * - REFOUT
+     - input
+     - With TM high, tap 15 is driven onto ATEST and the comparators sense
+       the divider
+   * - ATEST
+     - analog
+     - Test pad, forced or read by the tester. In normal mode it is
+       isolated by T switches whose middle nodes are clamped to VSS.
+   * - CODE[3:0]
+     - output
+     - Number of thresholds below VDD, registered on CLK, 0 while the
+       reference is not ready
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.3
+     - 1.82
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+   * - RST_N held low by the domain's power-on reset below
+     -
+     - 1.0
+     -
+     - V
+   * - Tester load on ATEST
+     - 1
+     -
+     -
+     - Gohm
+
+The power-on reset is an assumption of the pins. Above 1.0 V the code is
+kept fail-safe by REFOK and the hold-off alone, and the brown-out bench
+checks this with RST_N held high through a sag to 0.9 V.
+
+Transfer function
+-----------------
+
+CODE is the number of thresholds below VDD. Threshold k lies at
+1.36 V + 40 mV (k - 1), and tap k of the reference at one third of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 20 10 20 20
+
+   * - k
+     - Threshold (V)
+     - Tap (mV)
+     - k
+     - Threshold (V)
+     - Tap (mV)
+   * - 1
+     - 1.36
+     - 453.3
+     - 9
+     - 1.68
+     - 560.0
+   * - 2
+     - 1.40
+     - 466.7
+     - 10
+     - 1.72
+     - 573.3
+   * - 3
+     - 1.44
+     - 480.0
+     - 11
+     - 1.76
+     - 586.7
+   * - 4
+     - 1.48
+     - 493.3
+     - 12
+     - 1.80
+     - 600.0
+   * - 5
+     - 1.52
+     - 506.7
+     - 13
+     - 1.84
+     - 613.3
+   * - 6
+     - 1.56
+     - 520.0
+     - 14
+     - 1.88
+     - 626.7
+   * - 7
+     - 1.60
+     - 533.3
+     - 15
+     - 1.92
+     - 640.0
+   * - 8
+     - 1.64
+     - 546.7
+     -
+     -
+     -
+
+.. figure:: plots/transfer.png
+
+   CODE against VDD at tt, 27 C, from the transfer bench, VDD swept up and
+   down at 1 mV/us.
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, the typical and the greatest value of each
+figure over the corners tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
+resistance and capacitance) and ff_hot (1.98 V, 70 C, low resistance and
+capacitance), and over the supply and temperature points of each row.
+Typical is the value at tt of largest magnitude. In every run lands_ref is
+the extracted layout (capacitance only) and every other block is its
+schematic. Transition errors are referred to VDD.
+
+.. include:: characteristics.rst
+
+The model figure compares the real-number model, fitted at tt from block
+runs, with the whole circuit on the same supply sweep.
+
+Threshold noise
+~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the threshold noise is an estimate from ``.noise`` of the
+reference and of one comparator (``make noise``, recorded in
+doc/records/noise.txt, schematic netlists at tt, 1.82 V and 27 C). Over
+1 Hz to 1 MHz, the band that the 1 MHz sampling sees, the noise referred
+to VDD is 1.49 mV rms at threshold 1 and 1.55 mV rms at threshold 15. Each
+is three times the root sum of squares of the tap's noise (289 uV and
+401 uV), the comparator's input-referred noise (395 uV and 315 uV) and the
+divider's (82 uV). The largest single source is the reference mirror M3,
+then the amplifier pair. The res_high_po resistors make thermal noise in
+ngspice, 13 % to 15 % of the tap noise power and 90 % of the divider's,
+but no flicker noise, because the kit's model has no flicker term. A
+transition therefore has an rms uncertainty of about 4 % of a step.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Behaviour
+   * - VDD crosses a threshold
+     - CODE changes at the second rising CLK edge after THERM changes.
+       THERM follows VDD after the sense pole and the comparator delay,
+       about 1.5 us for a 30 mV step at tt (a 0.34 us pole and 1.15 us,
+       from the model fit in doc/records/model_tt.txt).
+   * - REFOK falls
+     - CODE is 0 from the first rising CLK edge after REFOK falls.
+   * - REFOK rises
+     - CODE stays 0 at the edge that first samples REFOK high and at the 48
+       edges after it, and takes the count at the 49th.
+   * - Power-up or recovery from a sag
+     - REFOK rises once the loop regulates, the supply is above 1.166 V
+       and the start-up kick has ended. Code within two codes of ideal
+       within RAMP_FIGURE of a 10 us ramp (ramp row).
+   * - RST_N low
+     - CODE is 0 at once, and the hold-off runs again after release.
+   * - CLK stopped
+     - CODE holds its last value, through a sag or a REFOK drop-out too.
+       The first edge after restart loads the sample taken before the
+       stop, or 0 if REFOK fell while CLK was stopped. The code is valid
+       from the second edge after restart.
+
+The 48-cycle hold-off outlasts the reference's settling after REFOK rises,
+because at power-up the comparators are not yet biased and read "above",
+and the reference overshoots before it settles.
+
+.. figure:: plots/powerup.png
+
+   Power-up at tt, from the ramp bench: VDD, REFOK and CODE.
+
+Test mode
+---------
+
+With TM high and REFOUT low, SENSE is taken from ATEST. The tester holds
+VDD, ramps ATEST slowly over 0.433 V to 0.66 V (1.3 V to 1.98 V divided by
+three, 1 mV/us referred to VDD) and reads each transition from CODE. Each
+transition is the mean of the ATEST levels at which CODE steps on the way
+up and on the way down, times three. The tester bench (benches/tester.sp)
+runs this procedure on the whole circuit at every corner, and the tester
+row prints the result beside the transitions found by sweeping VDD.
+
+With TM and REFOUT high, tap 15 is switched onto ATEST for a DC reading
+through a 1 Gohm load, and SENSE returns to the divider. A tap 15 that
+reads outside 633.6 mV to 646.4 mV, or a transition more than 70 mV from
+its nominal, fails the part.
+
+Supply current
+--------------
+
+The analog blocks draw CURRENT_FIGURE at tt, 1.82 V and 27 C while
+converting, against 8 uA. The reference core and its mirrors take about
+3.4 uA, the divider 1 uA, and the sixteen comparators 100 nA each with
+their bias.
+
+.. figure:: plots/current.png
+
+   Analog supply current against VDD at tt, 27 C, from the current bench.
+
+Reference
+---------
+
+.. figure:: plots/tap15_temperature.png
+
+   Tap 15 against temperature at the three corners, from the tempco bench.
+
+.. figure:: plots/threshold_temperature.png
+
+   Threshold error against temperature at the three corners, from the
+   model fitted at each corner and temperature (``make thresholds``).
+
+Logic
+-----
+
+lands_encoder samples THERM[15:1] and REFOK with one flop each, counts the
+ones of the sampled thermometer (which absorbs any bubble) and registers
+the count. Through the kit's OpenROAD flow on sky130hd (``make flow``) it
+takes FLOW_AREA of standard cells. FLOW_SLACK
+
+Layout
+------
+
+The reference core is drawn in Magic by layout/lands_ref.tcl and measures
+301.1 um by 96.2 um (28,969 um2). The 255 resistor units lie in one row in
+one orientation, with R1, both R2 and Rref spread evenly and mirrored about
+the centre. The pnp units form a 5 x 5 array with Q1 at the centre. The
+mirrors are placed M1 M2 M3 M4 M3 M2 M1, and the amplifier pair and loads
+in ABBA order. The other blocks are not drawn yet.
+
+.. figure:: lands_ref.png
+
+   lands_ref as drawn (``make doc/lands_ref.png``).
+
+Model
+-----
+
+model/lands.sv holds the analog part as equations: the sense node follows
+the divider ratio times VDD through one pole, comparator k switches when
+the sense node exceeds tap k plus its offset after a fixed delay, tap k is
+a straight line in VDD about the supply at which it was fitted, the core
+current falls linearly below drop-out, and REFOK rises a fitted delay
+after VDD passes its trip. Until REFOK rises the comparators read
+"above", as unbiased ones do. Module lands wraps it with
+rtl/lands_encoder.sv, so that the model's code comes from the RTL that
+goes through the flow. Its parameters for one corner are read from a file
+given as ``+parameters=FILE``. The fitted files for tt, ss_cold and ff_hot
+are in doc/records (``make model CORNER=...``).
+
+Not yet met
+-----------
+
+NOT_MET
