@@ -192,7 +192,6 @@ plot '$work/transfer_ideal.txt' with lines lw 1 lc rgb '#999999' title 'ideal co
 proc plot_threshold_temperature {record folder} {
     global work
     set text [read_file $record]
-    set source ""
     set corners {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -200,9 +199,6 @@ proc plot_threshold_temperature {record folder} {
             continue
         }
         if {[string index $line 0] eq "#"} {
-            if {$source eq ""} {
-                set source [string trim [string range $line 1 end]]
-            }
             continue
         }
         if {[llength $line] != 17} {
@@ -238,11 +234,8 @@ proc plot_threshold_temperature {record folder} {
         set colour [expr {[dict exists $colours $corner] ? [dict get $colours $corner] : "#7f7f7f"}]
         lappend plots "'$work/threshold_$corner.txt' with linespoints lw 2 pt 7 lc rgb '$colour' title '$corner'"
     }
-    if {$source eq ""} {
-        set source [file tail $record]
-    }
     set png $folder/threshold_temperature.png
-    set title "Worst threshold error of the fifteen (largest magnitude, sign kept) against temperature\\nmodel record [file tail $record]: $source"
+    set title "Worst threshold error of the fifteen (largest magnitude, sign kept) against temperature\\nmodel fitted at each corner and temperature ([file tail $record], make thresholds), lands_ref extracted"
     gnuplot threshold_temperature [string cat [terminal $png $title] "
 set xlabel 'Temperature (C)'
 set ylabel 'Transition minus nominal, referred to VDD (mV)'
