@@ -176,28 +176,6 @@ proc measure::fit_timing {table refok_trip offset} {
         compare_delay_ns [expr {1e9 * ($rise + $fall) / 2.0}]
 }
 
-# Each transition is the mean of the supply at the comparator output's rising
-# and falling crossings of half the supply, on the up and down sweep.
-proc measure::comparator_transitions {table} {
-    variable code_count
-    need_rows $table 3
-    set vdd [column $table vdd]
-    set top [peak $table $vdd vdd]
-    set last [expr {[llength $vdd] - 1}]
-    set transitions {}
-    for {set k 1} {$k <= $code_count} {incr k} {
-        set output [lmap value [column $table therm$k] volts $vdd {expr {$value - $volts / 2.0}}]
-        set up [crossing $output 0.0 rise 0 $top]
-        set down [crossing $output 0.0 fall $top $last]
-        if {![known $up] || ![known $down]} {
-            lappend transitions nan
-            continue
-        }
-        lappend transitions [expr {([at $vdd $up] + [at $vdd $down]) / 2.0}]
-    }
-    return $transitions
-}
-
 proc measure::model_error {model transistors} {
     set figures {}
     foreach predicted [comparator_transitions $model] measured [comparator_transitions $transistors] {

@@ -217,26 +217,37 @@ proc measure::tester {table} {
     transitions $table atest $divider_ratio
 }
 
-proc measure::mismatch {table} {
+# Each transition is the mean of the supply at the comparator output's rising
+# and falling crossings of half the supply, on the up and down sweep.
+proc measure::comparator_transitions {table} {
     variable code_count
     need_rows $table 3
     set vdd [column $table vdd]
     set top [peak $table $vdd vdd]
     set last [expr {[llength $vdd] - 1}]
-
-    set figures {}
+    set transitions {}
     for {set k 1} {$k <= $code_count} {incr k} {
-        set signal [lmap output [column $table therm$k] supply $vdd {
-            expr {$output - $supply / 2.0}
-        }]
-        set up [crossing $signal 0.0 rise 0 $top]
-        set down [crossing $signal 0.0 fall $top $last]
-        set name [format t%02d_mv $k]
+        set output [lmap value [column $table therm$k] volts $vdd {expr {$value - $volts / 2.0}}]
+        set up [crossing $output 0.0 rise 0 $top]
+        set down [crossing $output 0.0 fall $top $last]
         if {![known $up] || ![known $down]} {
-            lappend figures $name nan 2
+            lappend transitions nan
             continue
         }
-        lappend figures $name [expr {([at $vdd $up] + [at $vdd $down]) * 500.0}] 2
+        lappend transitions [expr {([at $vdd $up] + [at $vdd $down]) / 2.0}]
+    }
+    return $transitions
+}
+
+proc measure::mismatch {table} {
+    set figures {}
+    set k 0
+    foreach volts [comparator_transitions $table] {
+        set name [format t%02d_mv [incr k]]
+        if {[known $volts]} {
+            set volts [expr {1000.0 * $volts}]
+        }
+        lappend figures $name $volts 2
     }
     return $figures
 }

@@ -1,6 +1,6 @@
 # usage: tclsh scripts/refok_bias.tcl, after the power-up runs of
 # benches/records/refok_bias.toml are in build/records/refok_bias
-set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
 set root build/records/refok_bias
 set deck benches/records/refok_bias.sp
 set cells {lands_bias lands_cmp}
@@ -45,28 +45,8 @@ foreach corner $corners {
     lassign $corner name process res temp
     set folder $root/unbiased_$name
     file mkdir $folder
-    set rescap [dict get {low res_low__cap_low nom res_typical__cap_typical high res_high__cap_high} $res]
-    set header [open $folder/header.spice w]
-    puts $header "* $process, resistors and capacitors $res, $temp C"
-    puts $header ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0"
-    puts $header ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach part [list parameters_fet_$process parameters_res_$res parameters_cap_$res \
-            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        puts $header ".include $kit/continuous/$part.spice"
-    }
-    puts $header ".include $kit/corners/$process.spice"
-    puts $header ".include $kit/corners/$process/specialized_cells.spice"
-    puts $header ".include $kit/rescap/$rescap.spice"
-    puts $header ".include $kit/rescap/${rescap}__lin.spice"
-    puts $header ".temp $temp"
-    close $header
-    set netlist [open $folder/cells.spice w]
-    foreach cell $cells {
-        set channel [open build/xschem/$cell.spice r]
-        puts $netlist [read $channel]
-        close $channel
-    }
-    close $netlist
+    corner::write_header $folder/header.spice $process $res $temp
+    corner::write_cells $folder/cells.spice $cells
     file copy -force $deck $folder/run.sp
 }
 

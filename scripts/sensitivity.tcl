@@ -4,7 +4,8 @@ if {[llength $argv] != 3} {
 }
 lassign $argv process res temp
 set deck benches/records/sensitivity.sp
-set kit $::env(PDK_ROOT)/sky130A/libs.tech/combined
+source [file join [file dirname [file normalize [info script]]] corner.tcl]
+set kit $corner::kit
 set folder build/records/sensitivity
 file mkdir $folder
 
@@ -20,22 +21,7 @@ proc fail {message} {
     exit 1
 }
 
-# corner header
-set rescap [dict get {low res_low__cap_low nom res_typical__cap_typical high res_high__cap_high} $res]
-set header [open $folder/header.spice w]
-puts $header "* $process, resistors and capacitors $res, $temp C"
-puts $header ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0"
-puts $header ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
-foreach part [list parameters_fet_$process parameters_res_$res parameters_cap_$res \
-        models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
-    puts $header ".include $kit/continuous/$part.spice"
-}
-puts $header ".include $kit/corners/$process.spice"
-puts $header ".include $kit/corners/$process/specialized_cells.spice"
-puts $header ".include $kit/rescap/$rescap.spice"
-puts $header ".include $kit/rescap/${rescap}__lin.spice"
-puts $header ".temp $temp"
-close $header
+corner::write_header $folder/header.spice $process $res $temp
 
 # matching constants of the kit
 set global [slurp $kit/continuous/models_global.spice]
