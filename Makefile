@@ -113,6 +113,7 @@ test: cosim
 	tclsh tests/flow/check.tcl
 	tclsh tests/logic/check.tcl
 	tclsh tests/model/check.tcl
+	tclsh tests/characteristics/check.tcl
 
 # layout of the reference core; the script stops before writing the GDS on a
 # wiring clash, so the GDS test below is the build's pass mark

@@ -205,9 +205,11 @@ The table gives the least, the typical and the greatest value of each
 figure over the corners tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
 resistance and capacitance) and ff_hot (1.98 V, 70 C, low resistance and
 capacitance), and over the supply and temperature points of each row.
-Typical is the value at tt of largest magnitude. In every run lands_ref is
-the extracted layout (capacitance only) and every other block is its
-schematic. Transition errors are referred to VDD.
+Typical is the value at tt of largest magnitude. The table is generated
+by ``make characteristics`` from the sign-off run of the ``.ci/run`` of
+commit 16cc852 on a clean clone. In every run lands_ref is the extracted
+layout (capacitance only) and every other block is its schematic.
+Transition errors are referred to VDD.
 
 .. include:: characteristics.rst
 
@@ -252,8 +254,9 @@ Timing
        edges after it, and takes the count at the 49th.
    * - Power-up or recovery from a sag
      - REFOK rises once the loop regulates, the supply is above 1.166 V
-       and the start-up kick has ended. Code within two codes of ideal
-       within RAMP_FIGURE of a 10 us ramp (ramp row).
+       and the start-up kick has ended. The code is within two codes of
+       ideal at most 91.5 us after the start of a 10 us ramp (ramp row,
+       ff_hot, 1.98 V).
    * - RST_N low
      - CODE is 0 at once, and the hold-off runs again after release.
    * - CLK stopped
@@ -289,10 +292,10 @@ its nominal, fails the part.
 Supply current
 --------------
 
-The analog blocks draw CURRENT_FIGURE at tt, 1.82 V and 27 C while
-converting, against 8 uA. The reference core and its mirrors take about
-3.4 uA, the divider 1 uA, and the sixteen comparators 100 nA each with
-their bias.
+The analog blocks draw 6.92 uA at tt, 1.82 V and 27 C while converting
+(current row), against 8 uA. The reference core and its mirrors take about
+3.4 uA, the divider 1 uA, the sixteen comparators 100 nA each with
+their bias, and the start-up cell's pull-up about 0.3 uA.
 
 .. figure:: plots/current.png
 
@@ -316,7 +319,14 @@ Logic
 lands_encoder samples THERM[15:1] and REFOK with one flop each, counts the
 ones of the sampled thermometer (which absorbs any bubble) and registers
 the count. Through the kit's OpenROAD flow on sky130hd (``make flow``) it
-takes FLOW_AREA of standard cells. FLOW_SLACK
+takes 1391 um2 of standard cells (123 cells, 26 of them flops). At the
+1 MHz clock with a 5 % derate the setup slack is 495.2 ns at
+ss_n40C_1v28 and 499.4 ns at ff_n40C_1v95, the hold slack 2.78 ns and
+0.214 ns, and the routed block has no detailed-route violation and no
+unrouted net. The slow library lies below the macro's 1.3 V and 0 C. The
+fast one is the fastest in the kit, because no sky130hd library reaches
+1.98 V and at high supply the cold library is the faster, and the derate
+covers 1.95 V to 1.98 V.
 
 Layout
 ------
@@ -350,4 +360,11 @@ are in doc/records (``make model CORNER=...``).
 Not yet met
 -----------
 
-NOT_MET
+Every row of the specification is met in the sign-off run named under
+Electrical characteristics. The tempco stretch goal is met with only
+0.9 ppm/C to spare (59.1 ppm/C at ff_hot, 1.98 V). Only the reference core
+is drawn. The divider, mux, comparators, bias and start-up cells, the
+encoder's placed block and the macro's top level have no layout yet, so
+their wiring is estimated. The skewed corners sf and fs are covered by
+crossing runs outside sign-off (doc/records/crossings.txt), not by the
+sign-off run.

@@ -3,6 +3,9 @@ package require Tcl 8.6
 # Electrical characteristics for the datasheet, from a sign-off run's
 # spec/values.csv: least, typical and greatest value of each row over its
 # corners and conditions. Typical is the value at tt of largest magnitude.
+# Every bench of signoff/lands.toml simulates lands_ref extracted from its
+# layout and the other blocks as schematics, which values.csv does not tell
+# apart, so the source column says so itself.
 
 lassign $argv values run
 if {[llength $argv] != 2 || ![file readable $values]} {
@@ -42,9 +45,36 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     puts stderr "$values: unexpected header [lindex $lines 0]"
     exit 1
 }
+# four significant digits at most, no exponent
+proc figure {value} {
+    if {$value eq ""} {
+        return ""
+    }
+    set text [format %.4g $value]
+    if {[string match *e* $text]} {
+        set text [format %.6f $value]
+    }
+    return $text
+}
+
+# comma-separated fields, some quoted because they hold commas
+proc csv_fields {line} {
+    set fields {}
+    while {$line ne ""} {
+        if {[regexp {^"([^"]*)"(?:,|$)(.*)$} $line -> field rest]
+                || [regexp {^([^,"]*)(?:,|$)(.*)$} $line -> field rest]} {
+            lappend fields $field
+            set line $rest
+        } else {
+            return {}
+        }
+    }
+    return $fields
+}
+
 array set found {}
 foreach line [lrange $lines 1 end] {
-    set fields [split $line ,]
+    set fields [csv_fields $line]
     if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
         puts stderr "$values: cannot read \"$line\""
         exit 1
@@ -66,7 +96,7 @@ puts "     - Min"
 puts "     - Typ"
 puts "     - Max"
 puts "     - Unit"
-puts "     - Netlist"
+puts "     - Source"
 foreach {row name conditions} $rows {
     if {![info exists found($row)]} {
         puts stderr "$values: no values of row $row"
@@ -75,7 +105,6 @@ foreach {row name conditions} $rows {
     set least {}
     set greatest {}
     set typical {}
-    set netlists {}
     foreach entry $found($row) {
         lassign $entry where value unit netlist
         if {$least eq "" || $value < $least} {
@@ -87,15 +116,12 @@ foreach {row name conditions} $rows {
         if {[string match tt* $where] && ($typical eq "" || abs($value) > abs($typical))} {
             set typical $value
         }
-        if {$netlist ni $netlists} {
-            lappend netlists $netlist
-        }
     }
     puts "   * - $name"
     puts "     - $conditions"
-    puts "     - $least"
-    puts "     - [expr {$typical eq "" ? "" : $typical}]"
-    puts "     - $greatest"
+    puts "     - [figure $least]"
+    puts "     - [figure $typical]"
+    puts "     - [figure $greatest]"
     puts "     - $unit"
-    puts "     - [join $netlists {, }]"
+    puts "     - [expr {$row eq "model" ? "model, extracted core" : "extracted core"}]"
 }

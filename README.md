@@ -25,34 +25,41 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit "Drop the hold-off's
-clear on a low sample, which the asynchronous clear already covers" on a
-clean clone (the run of the commit before it gave the same table), with `signoff run
+Every figure below was made by the `.ci/run` of commit 16cc852 ("Record
+scripts share one corner header writer; the mismatch figure and the model
+share one transition measure") on a clean clone, with `signoff run
 signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
 resistance) and ff_hot (1.98 V, 70 C, low resistance) and the rows' own
 supply and temperature points. In that configuration lands_ref is the
 extracted layout (capacitance only) and every other block is its
-schematic. The verdict is SIGNOFF OPEN, because the model, logic and flow
-rows in signoff/pending are not built. `signoff run signoff/lands_ref.toml`
-(the drawn core alone) gave SIGNOFF PASS in the same run.
+schematic. The verdict is SIGNOFF PASS, with all 39 rows met and the three
+planted faults caught. `signoff run signoff/lands_ref.toml` (the drawn
+core alone) gave SIGNOFF PASS in the same run. The full table with least,
+typical and greatest values is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | transfer_typ, each transition minus nominal | within 20 mV | 4.93 mV | tt | met |
 | transfer_corners | within 70 mV | 11.44 mV | ss_cold, 70 C | met |
-| ramp, settling after a 10 us ramp | 150 us | 93.5 us | ff_hot, 1.98 V | met |
+| ramp, settling after a 10 us ramp | 150 us | 91.5 us | ff_hot, 1.98 V | met |
 | excess_ramp, code above the ideal code of the last 4 us | 2 codes | 0 | every corner | met |
 | sag, the same through sags to 0.6 V in 2 ms and 20 us | 2 codes | 0 | every corner | met |
 | brownout, the same through a sag to 0.9 V with RST_N high | 2 codes | 0 | every corner | met |
-| mismatch, sigma of each transition (30 samples) | 30 mV | 21.5 mV (transition 15) | tt | met |
+| mismatch, sigma of each transition (30 samples) | 30 mV | 18.7 mV (transition 7) | tt | met |
 | tempco, box method on tap 15 | 120 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | tempco_stretch | 60 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | line_stretch, tap 15 from 1.36 V to 1.98 V | within 5 mV | 0.15 mV | ff_hot | met |
 | loop_stability, phase margin | at least 45 deg | 51.1 deg | ss_cold, 1.98 V | met |
-| startup, settling after the supply ramp | 100 us | 72.1 us | tt, 1.3 V | met |
-| startup_mismatch (30 samples) | 100 us | 68.2 us | tt | met |
-| current, mean while converting | 8 uA | 6.74 uA | tt | met |
+| startup, settling after the supply ramp | 100 us | 66.5 us | tt, 1.3 V | met |
+| startup_mismatch (30 samples) | 100 us | 65.5 us | tt | met |
+| current, mean while converting | 8 uA | 6.92 uA | tt | met |
 | atest, ATEST in REFOUT mode minus tap 15 in normal mode, 1 Gohm load | within 2 mV | -0.74 mV | ss_cold | met |
+| model, model transition minus transistor transition | within 5 mV | -0.42 mV | tt | met |
+| logic_bench, failed checks of the testbench around the model | 0 | 0 | | met |
+| logic_reset, unknown CODE bits after reset | 0 | 0 | | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 | 495.2 ns | ss_n40C_1v28 | met |
+| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.214 ns | ff_n40C_1v95 | met |
+| flow_route, detailed-route violations and unrouted nets | 0 | 0 | | met |
 | dropout_vdd, VDD with tap 15 1% low | at most 1.25 V | 0.981 V | ss_cold | met |
 | dropout_refok, REFOK's fall above the tap's 2% point | at least 0 | 198 mV | ss_cold | met |
 | dropout_false, points with REFOK high and tap 15 2% low | 0 | 0 | every corner | met |
@@ -60,19 +67,28 @@ rows in signoff/pending are not built. `signoff run signoff/lands_ref.toml`
 | cmp_high, comparator high level | at least 90% of VDD | 100% | every corner | met |
 | cmp_low, comparator low level | at most 10% of VDD | 0.0004% | ff_hot | met |
 | tester, ATEST-ramp transitions times three minus nominal | within 70 mV | 5.5 mV | ff_hot | met |
-| tap15 of the drawn core alone (signoff/lands_ref.toml) | 633.6 to 646.4 mV | 641.4 mV | ff_hot | met |
-| model, logic_bench, logic_reset, flow rows | | not built | | open |
+| tap15 of the drawn core alone (signoff/lands_ref.toml) | 633.6 to 646.4 mV | 641.4 mV (least 640.7 mV) | ff_hot | met |
+
+The planted faults, each applied to a copy by signoff, were caught as
+follows: disable_startup (the kicker's gate on VSS) by the startup row,
+divider_leg_short (the divider's lower leg one segment short) by
+transfer_typ at 48.4 mV, ones_count_short (THERM[15] left out of the ones
+count) by logic_bench with 105 failed checks, and r1_unit_short (R1 one
+unit short in the layout) by LVS of signoff/lands_ref.toml.
 
 The atest row's reference tap is taken with TM and REFOUT low, which is
 stricter than the row's wording, so that leakage in REFOUT mode counts.
-The loop bench also prints the amplifier's tail voltage, which is lowest at
-ff_hot and 1.3 V (142 mV).
+The mismatch sigmas differ from earlier runs with the same seeds because
+the start-up cell now has four pull-up devices, which shifts the draws.
 The record runs in doc/records give tap 15 at 0.6397, 0.6410 and 0.6422 V
 at 0, 27 and 70 C at tt (reference alone, schematic), a shift of tap 15
 from 1.8 V to 1.3 V of 0.013% at ss and 0.010% at sf (0 C, low
 resistance, schematic), and no measurable threshold shift from the ATEST
-pad at either rail at ff, 70 C (under 1 uV, schematic). The crossing runs
-are in doc/records/crossings.txt.
+pad at either rail at ff, 70 C (under 1 uV, schematic). The model fitted
+at tt, ss_cold and ff_hot agrees with the transistors within 0.8 mV on
+every threshold (doc/records/model_*.txt), and over 0 to 70 C its
+thresholds lie within 10.8 mV of nominal at every corner
+(doc/records/thresholds.txt).
 
 ## Pins
 
@@ -136,6 +152,13 @@ extracted (capacitance only).
 
 The plot is rendered by layout/render.py with KLayout's Python module
 (`make doc/lands_ref.png`).
+
+The encoder goes through the kit's stock OpenROAD flow on sky130hd
+(flow/config.mk, flow/lands_encoder.sdc, `make flow`). In the sign-off run
+named above it takes 1391 um2 of standard cells (123 cells, 26 flops),
+with 495.2 ns of setup slack and 0.214 ns of hold slack at the worst of
+ss_n40C_1v28 and ff_n40C_1v95 under a 5 % derate, and no route violation.
+The other analog blocks are not drawn.
 ## Running
 
 The kit is read from `$PDK_ROOT/sky130A`. The tools used are ngspice 45 with
@@ -157,7 +180,9 @@ core's GDS. signoff/lands.toml judges the whole macro (kind models, with
 lands_ref extracted), and signoff/lands_ref.toml the drawn core alone (kind
 analog: DRC, LVS and tap 15 at each corner). The project's own tests are
 `make test`: the measurement scripts against known cases in tests/cases,
-and the encoder under d_cosim through the benches' bridge harness.
+the encoder under d_cosim through the benches' bridge harness, the flow's
+report readers, the logic runner's summary reader, the model fit's
+procedures and the datasheet's table generator.
 
 Longer runs outside CI are recorded in doc/records, each file saying which
 target wrote it:
@@ -184,9 +209,8 @@ signoff/lands.toml too.
 
 ## Open items
 
-Rows not met yet and parts not built yet are listed in signoff/pending,
-which CI prints. The model, the logic bench, the reset test, the OpenROAD
-flow and the datasheet are not built. In the crossing runs, REFOK reads
-high for about 15 mV of VDD near 0.88 V at sf, 0 C, below the 1.0 V power-on
-reset (see doc/failures.rst). Design failures met on the way are in
-doc/failures.rst and the design review's findings in doc/design_review.rst.
+signoff/pending, which CI prints, holds no row of the specification: every
+row is met in the sign-off run named above. The datasheet is
+doc/datasheet.rst. Design failures met on the way are in doc/failures.rst
+and the design review's findings, with the test or run that covers each,
+in doc/design_review.rst.

@@ -63,6 +63,10 @@ These tables are read by tests/model/check.tcl, which calls the fit procedures o
 | model_timing, model_timing_early | sense | Power-up to 1.61 V with REFOK 40 us after 0.805 V, 2 us sense edges at 160 us and 180 us, and comparator delays of 0.8 us and 0.4 us, or an output that falls before its input crosses |
 | model_sweep_transistors, model_sweep_model, model_sweep_stuck | sweep | Comparator outputs on a 1 mV/us sweep up and down with 2 mV of hysteresis about the nominal thresholds, about thresholds (k - 8)/2 mV away, and with comparator 12 never switching back |
 
+## Datasheet table
+
+characteristics_values holds one value for each row that the datasheet's table lists, with three typical-corner values of transfer_typ (2.5, -4.25 and 3.125 mV) and four corner values of transfer_corners, one of them at a quoted place. tests/characteristics/check.tcl expects -4.25, -4.25 and 3.125 mV, and -3.75, 6.25 and 11.5 mV. characteristics_garbled holds a value of 4.2.1, which must be refused. These two files are written by hand, not by make_cases.tcl.
+
 ## Input that must be refused
 
 For these cases post.tcl must print one `error:` line naming the cause and exit with status 1.
