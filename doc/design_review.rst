@@ -71,9 +71,18 @@ the specification was eased.
      - moderate
      - The kick is held by the tap 15 voltage until it is near 60 % of its
        regulated value, and acts at DC.
-     - The startup bench at every corner, and the startup_mismatch row
-       (30 fixed-seed samples at tt). The 30-seed runs at ss_cold and
-       ff_hot that print the current at release are not built yet.
+     - The startup bench at every corner, the startup_mismatch row (30
+       fixed-seed samples at tt), and the start-up release record
+       (``make startup-release``, doc/records/startup_release.txt, 30
+       samples at ss_cold, sf at 0 C and ff_hot, lands_ref extracted).
+       Every sample starts and regulates after every ramp and sag. After
+       the 10 us ramp and the sags to 0 V the kick releases at 63 % to
+       82 % of the regulated current. On the 1 ms ramp it releases at
+       34 % to 54 % while VDD is still 0.55 V to 0.83 V and limits the
+       current, and four ss_cold samples release at 16 % on the recovery
+       from the 0.6 V sag, with KICK falling two or three times. The
+       60 % aim is therefore not met on slow ramps, and the kick's action
+       at DC is what brings these cores into regulation.
    * - R7
      - The mismatch budget left out the amplifier load and the PTAT gain of
        an M1 to M2 mismatch, summing 24 to 26 mV against 30 mV.
@@ -292,8 +301,11 @@ single-device runs of the kit's models.
      - A 5:6 pair (W 16 and 19.2 um), about 6.5 mV of built-in offset.
        The supply comparator, not the window, sets where REFOK falls in a
        slow drop-out, so the wider window costs no drop-out margin.
-     - The startup_mismatch row (30 samples at tt). Runs over mismatch at
-       ss_cold and sf at 0 C are not built and stand in signoff/pending.
+     - The startup_mismatch row (30 samples at tt), and the start-up
+       release record at ss_cold, sf at 0 C and ff_hot, whose least window
+       margins over 30 samples are 3.96 mV and 4.58 mV (ss_cold),
+       3.38 mV and 3.98 mV (sf, 0 C) and 9.15 mV and 9.78 mV (ff_hot),
+       each side of the window, with the loop in regulation.
    * - F2
      - The window pairs add about 1.1 pF to each amplifier input and can
        cost loop phase margin.
