@@ -187,9 +187,8 @@ release device. This lies below the 1.0 V at which the domain's power-on
 reset holds the encoder. The pull-up is now four devices (about 290 nA at
 1.82 V and 37 nA at 1.3 V, tt), which raises KICK there. The drop-out
 sweep at sf, 0 C then shows no point with REFOK high and tap 15 more than
-2 % low, and the startup and dropout benches at the eight crossing corners
-and the three locked ones still pass (signoff sim of benches/records/
-crossings.toml on the changed cell, outside the project tree).
+2 % low, and every bench of ``make crossings`` passes at the eight
+crossing corners with the changed cell (doc/records/crossings.txt).
 
 Model fit with the loop open
 ----------------------------
