@@ -35,6 +35,7 @@ module lands_analog_model (
     real refok_fall_v;
     real refok_delay_us;
 
+    real    sense_weight;
     real    scale;
     real    tap_v [1:15];
     logic   decision [1:15];
@@ -92,6 +93,7 @@ module lands_analog_model (
         if (!$value$plusargs("parameters=%s", parameter_file))
             $fatal(1, "model: no +parameters=FILE given");
         read_parameters(parameter_file);
+        sense_weight = 1.0 - $exp(-STEP_NS / sense_tau_ns);
         SENSE = 0.0;
         ATEST_DRIVE = 0.0;
         THERM = '0;
@@ -115,8 +117,7 @@ module lands_analog_model (
             tap_v[k] = scale * (tap_mv[k] + line_mv_per_v[k] * (VDD - fit_v[k])) / 1000.0;
 
         // sense pole of the divider
-        SENSE = SENSE + ((TM && !REFOUT ? ATEST : divider_ratio * VDD) - SENSE)
-                        * (1.0 - $exp(-STEP_NS / sense_tau_ns));
+        SENSE = SENSE + ((TM && !REFOUT ? ATEST : divider_ratio * VDD) - SENSE) * sense_weight;
         ATEST_DRIVE = TM && REFOUT ? tap_v[15] : 0.0;
 
         // REFOK: supply above its trip, with hysteresis, for the core's settling time

@@ -77,11 +77,10 @@ proc measure::fit_reference {table offsets} {
     if {[lindex $vdd 0] == [lindex $vdd end]} {
         fail "vdd in [dict get $table path] does not sweep"
     }
-    set sorted [dict create path [dict get $table path]]
 
     set parameters {}
     set ratios [lmap volts $vdd out $div {expr {$out / $volts}}]
-    dict set parameters divider_ratio [level_value $sorted $vdd $ratios [threshold 8]]
+    dict set parameters divider_ratio [level_value $table $vdd $ratios [threshold 8]]
 
     for {set k 1} {$k <= $code_count} {incr k} {
         set tap [lmap point $points {lindex $point [expr {2 + $k}]}]
@@ -92,8 +91,8 @@ proc measure::fit_reference {table offsets} {
             fail "the divider output in [dict get $table path] never meets tap $k"
         }
         set volts [at $vdd $position]
-        set above [level_value $sorted $vdd $tap [expr {$volts + 0.02}]]
-        set below [level_value $sorted $vdd $tap [expr {$volts - 0.02}]]
+        set above [level_value $table $vdd $tap [expr {$volts + 0.02}]]
+        set below [level_value $table $vdd $tap [expr {$volts - 0.02}]]
         dict set parameters fit_v.$k $volts
         dict set parameters tap_mv.$k [expr {1000.0 * [at $tap $position]}]
         dict set parameters line_mv_per_v.$k [expr {1000.0 * ($above - $below) / 0.04}]
@@ -102,7 +101,7 @@ proc measure::fit_reference {table offsets} {
 
     # drop-out and REFOK, going down from the regulated top tap at 1.5 V
     set tap [lmap point $points {lindex $point [expr {2 + $code_count}]}]
-    set top [level_value $sorted $vdd $tap 1.5]
+    set top [level_value $table $vdd $tap 1.5]
     set dropout [fall_point $vdd $tap [lmap volts $vdd {expr {(1.0 - $dropout_figure) * $top}}]]
     set share [fall_point $vdd $tap [lmap volts $vdd {expr {$dead_share * $top}}]]
     set fall [fall_point $vdd $refok [lmap volts $vdd {expr {$volts / 2.0}}]]
