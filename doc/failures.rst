@@ -267,3 +267,14 @@ trip. Below about 0.3 V the REFOK gate's output follows the supply, so its
 first crossing of half the supply came within the first microsecond of the
 ramp. The fit now seeks REFOK's rise only after the supply has passed the
 trip, and fails if REFOK is already high there.
+
+Model bench time-out in CI
+--------------------------
+
+In one CI run the model bench's whole-circuit run made no progress after
+its operating point and was stopped at the 20-minute time-out, while the
+same deck finished in 3 minutes alone and in every other CI run. The cause
+was not found. The fit script started ngspice with the caller's stdin, so
+ngspice and the encoder image under d_cosim now get /dev/null as stdin,
+which rules out a wait on input; a repeat would still fail the model row
+by its time-out.

@@ -25,9 +25,11 @@ proc write_deck {name folder} {
     return $path
 }
 
+# stdin is closed, because a run that waits on the caller's stdin would
+# only end at the bench's time-out
 proc start_ngspice {name folder} {
     set deck [write_deck $name $folder]
-    open [list | ngspice -b $deck -o [file join $folder $name.log] 2>@1] r
+    open [list | ngspice -b $deck -o [file join $folder $name.log] < /dev/null 2>@1] r
 }
 
 # ngspice keeps going after some errors, so its log is read as well
