@@ -207,7 +207,7 @@ resistance and capacitance) and ff_hot (1.98 V, 70 C, low resistance and
 capacitance), and over the supply and temperature points of each row.
 Typical is the value at tt of largest magnitude. The table is generated
 by ``make characteristics`` from the sign-off run of the ``.ci/run`` of
-commit 62c3cd9 on a clean clone. In every run lands_ref is the extracted
+commit 086f993 on a clean clone. In every run lands_ref is the extracted
 layout (capacitance only) and every other block is its schematic.
 Transition errors are referred to VDD.
 

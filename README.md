@@ -25,10 +25,10 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit 62c3cd9 ("Start-up
-release record over 30 mismatch samples at ss_cold, sf at 0 C and
-ff_hot") on a clean clone (29 minutes; the run of commit 16cc852 before
-it gave the same table), with `signoff run
+Every figure below was made by the `.ci/run` of commit 086f993 ("Model
+bench: ngspice started with stdin closed, after a CI run in which its
+whole-circuit run stalled until the time-out") on a clean clone (the runs
+of commits 16cc852 and 62c3cd9 gave the same table), with `signoff run
 signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
 resistance) and ff_hot (1.98 V, 70 C, low resistance) and the rows' own
 supply and temperature points. In that configuration lands_ref is the
