@@ -7,7 +7,9 @@ LANDS comparator: output levels, offset, delay and tail headroom at tap 1 and ta
 vsup supply 0 {vdd}
 rsup supply vdd 10
 ibias vdd ibias 200n
-xbias vdd 0 ibias nbias pbias lands_bias
+* enable held high by the controller's driver
+ren vdd en 10k
+xbias vdd 0 en ibias nbias pbias lands_bias
 cnbias nbias 0 50f
 cpbias pbias 0 50f
 
@@ -72,7 +74,7 @@ vsense1 sense1 0 pwl(0 {tap1-swing} {tstart} {tap1-swing} {tstart+tramp} {tap1+s
 + {tstep} {tap1-swing} {tstep+tedge} {tap1+swing} {tstep+40u} {tap1+swing} {tstep+40u+tedge} {tap1-swing})
 rsense1 sense1 inp1 400k
 csense1 inp1 0 0.7p
-x1 vdd 0 inp1 tap1 nbias pbias out1 lands_cmp
+x1 vdd 0 en inp1 tap1 nbias pbias out1 lands_cmp
 cout1 out1 0 7f
 
 vsense15 sense15 0 pwl(0 {tap15-swing} {tstart} {tap15-swing} {tstart+tramp} {tap15+swing}
@@ -80,50 +82,50 @@ vsense15 sense15 0 pwl(0 {tap15-swing} {tstart} {tap15-swing} {tstart+tramp} {ta
 + {tstep} {tap15-swing} {tstep+tedge} {tap15+swing} {tstep+40u} {tap15+swing} {tstep+40u+tedge} {tap15-swing})
 rsense15 sense15 inp15 400k
 csense15 inp15 0 0.7p
-x15 vdd 0 inp15 tap15 nbias pbias out15 lands_cmp
+x15 vdd 0 en inp15 tap15 nbias pbias out15 lands_cmp
 cout15 out15 0 7f
 
 * the other comparators on the string and the bias lines, held off their thresholds
 vbelow below 0 {tap1-swing}
 vabove above 0 {tap15+swing}
 rp2 below p2 400k
-x2 vdd 0 p2 tap2 nbias pbias o2 lands_cmp
+x2 vdd 0 en p2 tap2 nbias pbias o2 lands_cmp
 co2 o2 0 7f
 rp3 below p3 400k
-x3 vdd 0 p3 tap3 nbias pbias o3 lands_cmp
+x3 vdd 0 en p3 tap3 nbias pbias o3 lands_cmp
 co3 o3 0 7f
 rp4 below p4 400k
-x4 vdd 0 p4 tap4 nbias pbias o4 lands_cmp
+x4 vdd 0 en p4 tap4 nbias pbias o4 lands_cmp
 co4 o4 0 7f
 rp5 below p5 400k
-x5 vdd 0 p5 tap5 nbias pbias o5 lands_cmp
+x5 vdd 0 en p5 tap5 nbias pbias o5 lands_cmp
 co5 o5 0 7f
 rp6 below p6 400k
-x6 vdd 0 p6 tap6 nbias pbias o6 lands_cmp
+x6 vdd 0 en p6 tap6 nbias pbias o6 lands_cmp
 co6 o6 0 7f
 rp7 below p7 400k
-x7 vdd 0 p7 tap7 nbias pbias o7 lands_cmp
+x7 vdd 0 en p7 tap7 nbias pbias o7 lands_cmp
 co7 o7 0 7f
 rp8 below p8 400k
-x8 vdd 0 p8 tap8 nbias pbias o8 lands_cmp
+x8 vdd 0 en p8 tap8 nbias pbias o8 lands_cmp
 co8 o8 0 7f
 rp9 above p9 400k
-x9 vdd 0 p9 tap9 nbias pbias o9 lands_cmp
+x9 vdd 0 en p9 tap9 nbias pbias o9 lands_cmp
 co9 o9 0 7f
 rp10 above p10 400k
-x10 vdd 0 p10 tap10 nbias pbias o10 lands_cmp
+x10 vdd 0 en p10 tap10 nbias pbias o10 lands_cmp
 co10 o10 0 7f
 rp11 above p11 400k
-x11 vdd 0 p11 tap11 nbias pbias o11 lands_cmp
+x11 vdd 0 en p11 tap11 nbias pbias o11 lands_cmp
 co11 o11 0 7f
 rp12 above p12 400k
-x12 vdd 0 p12 tap12 nbias pbias o12 lands_cmp
+x12 vdd 0 en p12 tap12 nbias pbias o12 lands_cmp
 co12 o12 0 7f
 rp13 above p13 400k
-x13 vdd 0 p13 tap13 nbias pbias o13 lands_cmp
+x13 vdd 0 en p13 tap13 nbias pbias o13 lands_cmp
 co13 o13 0 7f
 rp14 above p14 400k
-x14 vdd 0 p14 tap14 nbias pbias o14 lands_cmp
+x14 vdd 0 en p14 tap14 nbias pbias o14 lands_cmp
 co14 o14 0 7f
 
 .control

@@ -14,14 +14,20 @@ cpor rst_n 0 100f
 rtm tm 0 10k
 rrefout refout 0 10k
 ratest atest 0 1g
-xana vdd 0 tm refout atest refok
+* enable held high and the alert threshold at 0 by the controller's drivers
+ren vdd en 10k
+rthr0 thr0 0 10k
+rthr1 thr1 0 10k
+rthr2 thr2 0 10k
+rthr3 thr3 0 10k
+xana vdd 0 en tm refout atest refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
 
-xlogic vdd clk rst_n refok
+xlogic vdd clk rst_n en refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15
-+ code0 code1 code2 code3 lands_logic
++ thr0 thr1 thr2 thr3 code0 code1 code2 code3 alert ready lands_logic
 .model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/lands_encoder.vvp"]
 
 .control

@@ -5,9 +5,13 @@ module lands_encoder #(
 ) (
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic        REFOK,
     input  logic [15:1] THERM,
-    output logic [3:0]  CODE
+    input  logic [3:0]  THR,
+    output logic [3:0]  CODE,
+    output logic        ALERT,
+    output logic        READY
 );
 
     localparam int HOLD_BITS = $clog2(HOLD_CYCLES + 1);
@@ -15,12 +19,14 @@ module lands_encoder #(
     logic [15:1]          therm_sample;
     logic                 refok_sample;
     logic [HOLD_BITS-1:0] hold;
-    logic                 ready;
+    logic                 settled;
     logic                 refok_clear_n;
     logic [3:0]           ones;
+    logic [3:0]           next_code;
+    logic                 next_alert;
 
-    // One sampling flop is enough at 1 MHz: it has about a microsecond to
-    // resolve, and a second stage would add a cycle to the sag latency.
+    // one sampling flop, since at 1 MHz it has about a microsecond to
+    // resolve and a second stage would add a cycle to the sag latency
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
             therm_sample <= '0;
@@ -28,10 +34,9 @@ module lands_encoder #(
             therm_sample <= THERM;
     end
 
-    // REFOK low clears the hold-off at once, so that a drop-out while CLK is
-    // stopped still restarts the count. The clear is released through the
-    // sampling flop, and the count only moves once that flop reads high.
-    assign refok_clear_n = RST_N & REFOK;
+    // REFOK or EN low clears the hold-off at once, so that a drop-out or a
+    // power-down while CLK is stopped still restarts the count
+    assign refok_clear_n = RST_N & REFOK & EN;
 
     always_ff @(posedge CLK or negedge refok_clear_n) begin
         if (!refok_clear_n)
@@ -40,7 +45,7 @@ module lands_encoder #(
             refok_sample <= 1'b1;
     end
 
-    // hold-off after REFOK rises
+    // hold-off
     always_ff @(posedge CLK or negedge refok_clear_n) begin
         if (!refok_clear_n)
             hold <= '0;
@@ -48,20 +53,41 @@ module lands_encoder #(
             hold <= hold + 1'b1;
     end
 
-    assign ready = refok_sample && hold == HOLD_BITS'(HOLD_CYCLES);
+    assign settled = refok_sample && hold == HOLD_BITS'(HOLD_CYCLES);
 
-    // a ones count absorbs any bubble in the thermometer
+    // ones count, which absorbs any bubble
     always_comb begin
         ones = 4'd0;
         for (int k = 1; k <= 15; k++)
             ones = ones + 4'(therm_sample[k]);
     end
 
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            CODE <= 4'd0;
+    assign next_code = settled ? ones : 4'd0;
+
+    // alert with one code of hysteresis; code 15 clears it at THR = 15,
+    // which has no code above it
+    always_comb begin
+        if (THR == 4'd0)
+            next_alert = 1'b0;
+        else if (next_code < THR)
+            next_alert = 1'b1;
+        else if (next_code > THR || next_code == 4'd15)
+            next_alert = 1'b0;
         else
-            CODE <= ready ? ones : 4'd0;
+            next_alert = ALERT;
+    end
+
+    // outputs
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            CODE  <= 4'd0;
+            ALERT <= 1'b0;
+            READY <= 1'b0;
+        end else begin
+            CODE  <= next_code;
+            ALERT <= next_alert;
+            READY <= settled;
+        end
     end
 
 endmodule

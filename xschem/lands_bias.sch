@@ -39,6 +39,7 @@ N 700 200 1400 200 {}
 N 1100 240 1400 240 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 440 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 520 0 0 {name=p20 lab=EN}
 C {ipin.sym} 0 220 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} 1400 240 0 0 {name=p4 lab=NBIAS}
 C {opin.sym} 1400 200 0 0 {name=p5 lab=PBIAS}

@@ -96,6 +96,7 @@ N 2180 380 2220 380 {}
 N 2260 305 2640 305 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 640 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 720 0 0 {name=p20 lab=EN}
 C {ipin.sym} 0 590 0 0 {name=p3 lab=INP}
 C {ipin.sym} 0 380 0 0 {name=p4 lab=INM}
 C {ipin.sym} 0 520 0 0 {name=p5 lab=NBIAS}

@@ -27,6 +27,7 @@ N 300 580 300 600 {}
 N 300 660 300 680 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 800 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 880 0 0 {name=p20 lab=EN}
 C {opin.sym} 900 600 0 0 {name=p3 lab=DIV}
 C {opin.sym} 900 420 0 0 {name=p4 lab=DIVLOW}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 90 0 0 {name=RU[29:0] model=res_high_po_0p69 spiceprefix=X L=40.8 mult=1}

@@ -28,6 +28,7 @@ N 820 220 820 290 {}
 N 820 220 1300 220 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 440 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 520 0 0 {name=p20 lab=EN}
 C {iopin.sym} 1300 220 0 0 {name=p3 lab=PG}
 C {ipin.sym} 0 320 0 0 {name=p4 lab=TAP15}
 C {opin.sym} 1300 180 0 0 {name=p5 lab=KICK}

@@ -10,16 +10,18 @@ vsupply supply 0 {supply}
 rsupply supply vdd 10
 xref vdd 0 pg pg kick supplylow ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
-xstartup vdd 0 pg tap15 kick lands_startup
-xbias vdd 0 ibias nbias pbias lands_bias
-xdiv vdd 0 div divlow lands_div
-xcmplow vdd 0 tap1 divlow nbias pbias supplylow lands_cmp
+* enable held high by the controller's driver
+ren vdd en 10k
+xstartup vdd 0 en pg tap15 kick lands_startup
+xbias vdd 0 en ibias nbias pbias lands_bias
+xdiv vdd 0 en div divlow lands_div
+xcmplow vdd 0 en tap1 divlow nbias pbias supplylow lands_cmp
 
 vinput input 0 pwl(0 {centre-10m} 10u {centre-10m} 70u {centre+10m} 130u {centre-10m})
 rinput input sense 400k
 csense sense 0 0.7p
-xcmp1 vdd 0 sense tap1 nbias pbias out1 lands_cmp
-xcmp15 vdd 0 sense tap15 nbias pbias out15 lands_cmp
+xcmp1 vdd 0 en sense tap1 nbias pbias out1 lands_cmp
+xcmp15 vdd 0 en sense tap15 nbias pbias out15 lands_cmp
 cout1 out1 0 7f
 cout15 out15 0 7f
 

@@ -9,7 +9,9 @@ rsupply supply vdd 10
 rtm tm 0 10k
 rrefout refout 0 10k
 ratest atest 0 1g
-xana vdd 0 tm refout atest refok
+* enable held high by the controller's driver
+ren vdd en 10k
+xana vdd 0 en tm refout atest refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 lands_analog
 cload8 therm8 0 7f

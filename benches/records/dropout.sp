@@ -7,8 +7,10 @@ vsupply supply 0 1.8
 rsupply supply vdd 10
 xref vdd 0 pg pg kick 0 ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
-xstartup vdd 0 pg tap15 kick lands_startup
-xbias vdd 0 ibias nbias pbias lands_bias
+* enable held high by the controller's driver
+ren vdd en 10k
+xstartup vdd 0 en pg tap15 kick lands_startup
+xbias vdd 0 en ibias nbias pbias lands_bias
 
 .control
 set num_threads=1

@@ -18,11 +18,13 @@ xmt1p SENSE VSS DIV VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29
 .subckt chain VDD TAP15 SENSE DIV
 xref VDD 0 pg pg kick supplylow ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 TAP15 lands_ref
-xstartup VDD 0 pg TAP15 kick lands_startup
-xbias VDD 0 ibias nbias pbias lands_bias
-xdiv VDD 0 DIV divlow lands_div
-xcmplow VDD 0 tap1 divlow nbias pbias supplylow lands_cmp
-xcmp15 VDD 0 SENSE TAP15 nbias pbias out15 lands_cmp
+* enable held high by the controller's driver
+ren vdd en 10k
+xstartup VDD 0 en pg TAP15 kick lands_startup
+xbias VDD 0 en ibias nbias pbias lands_bias
+xdiv VDD 0 en DIV divlow lands_div
+xcmplow VDD 0 en tap1 divlow nbias pbias supplylow lands_cmp
+xcmp15 VDD 0 en SENSE TAP15 nbias pbias out15 lands_cmp
 csense SENSE 0 60f
 ctap15 TAP15 0 50f
 .ends

@@ -7,19 +7,21 @@ vsupply vdd 0 1.82
 * reference as in lands_analog, EAO tied to PG
 xref vdd 0 pg pg kick 0 ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
-xstartup vdd 0 pg tap15 kick lands_startup
-xbias vdd 0 ibias nbias pbias lands_bias
+* enable held high by the controller's driver
+ren vdd en 10k
+xstartup vdd 0 en pg tap15 kick lands_startup
+xbias vdd 0 en ibias nbias pbias lands_bias
 
 * comparators 1 and 15 balanced on their own tap, the input source in series with INP
 vin1 sense1 tap1 dc 0 ac 1
 vin15 sense15 tap15 dc 0 ac 1
-xcmp1 vdd 0 sense1 tap1 nbias pbias therm1 lands_cmp
-xcmp15 vdd 0 sense15 tap15 nbias pbias therm15 lands_cmp
+xcmp1 vdd 0 en sense1 tap1 nbias pbias therm1 lands_cmp
+xcmp15 vdd 0 en sense15 tap15 nbias pbias therm15 lands_cmp
 
 * comparators 1 and 15 at their own threshold, sensing the divider directly
-xdiv vdd 0 div divlow lands_div
-xtrip1 vdd 0 div tap1 nbias pbias trip1 lands_cmp
-xtrip15 vdd 0 div tap15 nbias pbias trip15 lands_cmp
+xdiv vdd 0 en div divlow lands_div
+xtrip1 vdd 0 en div tap1 nbias pbias trip1 lands_cmp
+xtrip15 vdd 0 en div tap15 nbias pbias trip15 lands_cmp
 
 .control
 set num_threads=1

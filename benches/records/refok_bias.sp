@@ -7,9 +7,11 @@ LANDS refok bias: the supply comparator with no bias current, after 10 us ramps 
 
 * ibias is left on the bias diode alone, as before the reference's current flows
 .subckt unbiased VDD INP OUT NBIAS PBIAS
-xbias VDD 0 ibias NBIAS PBIAS lands_bias
+* enable held high by the controller's driver
+ren vdd en 10k
+xbias VDD 0 en ibias NBIAS PBIAS lands_bias
 edivlow divlow 0 VDD 0 {35/90}
-xcmp VDD 0 INP divlow NBIAS PBIAS OUT lands_cmp
+xcmp VDD 0 en INP divlow NBIAS PBIAS OUT lands_cmp
 cibias ibias 0 20f
 cnbias NBIAS 0 50f
 cpbias PBIAS 0 50f

@@ -7,8 +7,10 @@ LANDS reference: tap shift for a 1 mV threshold step on each device and a 1% cha
 vsupply vdd 0 1.82
 xref vdd 0 pg pg kick 0 ibias refok
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 lands_ref
-xstartup vdd 0 pg tap15 kick lands_startup
-xbias vdd 0 ibias nbias pbias lands_bias
+* enable held high by the controller's driver
+ren vdd en 10k
+xstartup vdd 0 en pg tap15 kick lands_startup
+xbias vdd 0 en ibias nbias pbias lands_bias
 
 * one loose unit, for the split of its resistance between body and head
 xunit 0 0 0 sky130_fd_pr__res_high_po_0p69 l=27.2

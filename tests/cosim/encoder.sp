@@ -35,10 +35,17 @@ vtherm13 therm13 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u
 vtherm14 therm14 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
 vtherm15 therm15 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
 
-xlogic vdd clk rst_n refok
+* enable high and the alert threshold at 0
+ven en 0 1.8
+vthr0 thr0 0 0
+vthr1 thr1 0 0
+vthr2 thr2 0 0
+vthr3 thr3 0 0
+
+xlogic vdd clk rst_n en refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15
-+ code0 code1 code2 code3 lands_logic
++ thr0 thr1 thr2 thr3 code0 code1 code2 code3 alert ready lands_logic
 
 .control
 set num_threads=1
