@@ -39,15 +39,17 @@ xlogic vdd clk rst_n en refok
 
 .control
 set num_threads=1
-save i(vsupply) v(code0) v(code1) v(code2) v(code3)
+save i(vsupply) i(v.xana.xcore.vstartup) v(code0) v(code1) v(code2) v(code3)
 tran 0.5u 800u
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 let supply_current = 1
+let startup_current = 1
 let code_min = -1
 let code_max = -1
 meas tran supply_current avg i(vsupply) from=200u to=800u
 meas tran code_min min code from=200u to=800u
 meas tran code_max max code from=200u to=800u
+meas tran startup_current avg i(v.xana.xcore.vstartup) from=200u to=800u
 echo "code_min = $&code_min"
 echo "code_max = $&code_max"
 if code_max > code_min and supply_current < 0
@@ -57,5 +59,7 @@ else
   * no current, or no threshold crossed, so not a figure taken while converting
   echo "ivdd_ua = nan"
 end
+let startup_na = startup_current*1e9
+echo "startup_na = $&startup_na"
 .endc
 .end

@@ -21,12 +21,14 @@ Block diagram
          │                                                  │
      lands_div ── DIV ──┐                               lands_ref ── TAP1..TAP15, REFOK
          │              ├── lands_mux ── SENSE ──┐          │   └── IBIAS ── lands_bias ── NBIAS, PBIAS
-         │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK
+         │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK, PG switch
          │     TM, REFOUT ───┘                   │          │
          │                    15 x lands_cmp (SENSE against TAPk) ── THERM[15:1]
          └── DIVLOW ───────── lands_cmp (TAP1 against DIVLOW) ── SUPPLYLOW ── lands_ref
                                                  │
-          CLK, RST_N, REFOK ── lands_encoder (sampling flops, hold-off, ones count, register) ── CODE[3:0]
+     EN ── lands_div, lands_startup, lands_bias, every lands_cmp, lands_encoder
+                                                 │
+     CLK, RST_N, EN, REFOK, THR[3:0] ── lands_encoder (sampling flop, hold-off, ones count, alert, register) ── CODE[3:0], ALERT, READY
 
 The reference (lands_ref) forces the Vbe difference of a 1:24
 pnp_05v5 pair across R1 with a subthreshold nfet_01v8_lvt error amplifier
@@ -70,6 +72,13 @@ Pins
    * - RST_N
      - input
      - Asynchronous active-low reset of the encoder
+   * - EN
+     - input
+     - Enable, active high. Low powers the analog part down and acts on
+       the encoder as REFOK low.
+   * - THR[3:0]
+     - input
+     - Alert threshold code, sampled on CLK. 0 disables ALERT.
    * - TM
      - input
      - Test mode: the comparators sense ATEST in place of the divider
@@ -85,6 +94,14 @@ Pins
      - output
      - Number of thresholds below VDD, registered on CLK, 0 while the
        reference is not ready
+   * - ALERT
+     - output
+     - High while the code is below THR, with one code of hysteresis
+       (none at THR = 15), registered with CODE
+   * - READY
+     - output
+     - Reference ready and hold-off ended, registered with CODE. CODE and
+       ALERT read the supply only while it is high.
 
 Operating conditions
 --------------------

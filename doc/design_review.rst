@@ -341,3 +341,111 @@ single-device runs of the kit's models.
      - The REFOK bias record (``make refok-bias``,
        doc/records/refok_bias.txt, lands_ref extracted), and the
        excess_ramp and sag rows.
+
+Built specification
+-------------------
+
+The design was reviewed again once every row was met, from its
+schematics, layout script, benches and scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The logic bench read a committed parameter file, so logic_bench
+       kept passing on a stale model after any change to the sense pole,
+       the comparator delay, the REFOK delay or the thresholds.
+     - moderate
+     - The logic bench lists its cells, fits the model at tt in its own
+       run folder through the same procedures as the model bench, and
+       fails when the fit fails.
+     - The logic_bench row, whose bench now simulates the cells it lists.
+   * - D2
+     - The start-up cell's pull-up was always on and drew about 0.29 uA
+       while the core ran, and the kick's release level moved with supply
+       and corner.
+     - moderate
+     - The pull-up is switched off once the core conducts, and the kick
+       still acts at DC.
+     - The startup_idle row (``startup_na`` of the current bench), with
+       the startup, startup_mismatch, ramp, sag, brownout and dropout rows
+       and dropout_false at sf, 0 C in the crossings.
+   * - D3
+     - Rref's taps are not centred in the resistor row, because each
+       string's units are numbered from left to right. A 1 % gradient
+       across the row moves tap 1 by about 2 mV at VDD.
+     - moderate
+     - Each string's units ordered alternately from the two halves of the
+       row. This is a layout repair, made when the remaining leaves are
+       drawn.
+     - Open, in signoff/pending.
+   * - D4
+     - A stale comment on the encoder's latency in the measurement code,
+       missing blank lines before the README's headings, and capitalised
+       sentence comments in the flow set-up, the SDC and the RTL.
+     - minor
+     - Corrected.
+     - Read in this change.
+
+Power-down, alert and ready
+---------------------------
+
+The power-down and alert modes were reviewed from the architecture before
+they were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - EN falls 5 us after rising, before the kick is released. With the
+       pull-up cut and tap 15 at 0 V, KICK keeps its charge for
+       milliseconds and the kicker sinks microamps from the gate-line
+       switch.
+     - serious
+     - KICK is held low by its own device while EN is low.
+     - The off_current row, whose second low period follows a 5 us EN
+       pulse, and the planted fault that leaves KICK free.
+   * - M2
+     - A hold device on the comparator output fights the unstarved
+       output pfet, and a floating DRIVE node draws crossover current in
+       the output inverter.
+     - serious
+     - DRIVE is pulled to VDD by a small pfet gated by EN, so the output
+       nfet holds OUT low with nothing to fight.
+     - The off_current row.
+   * - M3
+     - At ff, 1.98 V, 70 C, 1 nA into the mirror gate line moves threshold
+       15 by about 14 mV.
+     - moderate
+     - A standard-threshold, narrow and long gate-line switch, with an
+       off-current budget of 50 pA at that corner.
+     - The record of tap 15 at ff, 1.98 V, 70 C with and without the
+       switch (``make records``).
+   * - M4
+     - ALERT cannot tell a low supply from a monitor that is not ready,
+       and code 0 is just as ambiguous.
+     - moderate
+     - A READY output, registered with CODE. CODE and ALERT read the
+       supply only while it is high.
+     - The logic_bench row (READY through power-up, hold-off, drop-out and
+       EN cycles) and the logic_reset row.
+   * - M5
+     - THR = 15 has no hysteresis, so ALERT follows the code as it
+       alternates between 14 and 15 near 1.92 V.
+     - moderate
+     - The exception is stated in the pin tables of the README and the
+       datasheet.
+     - A logic_bench case with the code alternating between 14 and 15 at
+       THR = 15.

@@ -489,6 +489,8 @@ mos MGBN n 0.42 1 191.8 $ytop_n d s
 mos MRAN n 0.42 1 194.2 $ytop_n d s
 mos MRBN n 0.42 1 197.0 $ytop_n s d
 mos MRCN n 0.42 1 199.4 $ytop_n d s
+# oklow's clamp from supplylow, right of the small pfets' well
+mos MSL n 0.42 1 218.0 $ytop_n s d
 
 # small pfets in their own well, between the drops from the row above
 rect nwell 201.4 [expr {$ytop_n - 3.2}] 214.8 [expr {$ytop_n + 0.6}]
@@ -502,7 +504,7 @@ bridge MGAN.s MGBN.d
 bridge MGAP.d MGBP.d
 bridge MRAP.d MRBP.s
 bridge MRBP.d MRCP.s
-to_rail $yrail_bottom {MDLT.s MDHT.s MGBN.s MRAN.s MRBN.s MRCN.s}
+to_rail $yrail_bottom {MDLT.s MDHT.s MGBN.s MRAN.s MRBN.s MRCN.s MSL.s}
 lassign [at MGAP.s] x y
 vertical $x [expr {$ytop_n - 2.6}] $y
 via1 $x [expr {$ytop_n - 2.6}]
@@ -512,13 +514,13 @@ strap [track p1] {MDLT.gate MDHT.gate} 2.8
 strap [track b0] {MDLB1.under MDLB2.under MDHA1.under MDHA2.under} 1.2
 strap [track b2] {MDLA1.s MDLB1.s MDLB2.s MDLA2.s MDLT.d}
 strap [track b3] {MDHA1.s MDHB1.s MDHB2.s MDHA2.s MDHT.d}
-strap [track p6] {MDLP.d MDLA1.d MDLA2.d MGAN.gate MGAP.gate}
+strap [track p6] {MDLP.d MDLA1.d MDLA2.d MGAN.gate MGAP.gate MSL.d}
 strap [track p7] {MDLD.d MDLD.gate MDLP.gate MDLB1.d MDLB2.d}
 strap [track p8] {MDHP.d MDHA1.d MDHA2.d MGBN.gate MGBP.gate}
 strap [track p9] {MDHD.d MDHD.gate MDHP.gate MDHB1.d MDHB2.d}
 strap [track p10] {MGAN.d MGAP.d MRAP.gate MRAN.gate}
 strap [track p11] {MGAP.s MGBP.s MRAP.s} 3.6
-strap [track p12] {MRBP.gate MRBN.gate}
+strap [track p12] {MRBP.gate MRBN.gate MSL.gate}
 strap [track b4] {MRCP.d MRAN.d MRBN.d MRCN.d}
 strap [track b5] {MRCP.under MRCN.under}
 pin OKLOW m3 150.0 [track p6]

@@ -4,6 +4,7 @@
 module lands_analog_model (
     input  real         VDD,
     input  real         ATEST,
+    input  logic        EN,
     input  logic        TM,
     input  logic        REFOUT,
     output logic [15:1] THERM,
@@ -35,12 +36,14 @@ module lands_analog_model (
     real refok_fall_v;
     real refok_delay_us;
 
-    real    sense_weight;
-    real    scale;
-    real    tap_v [1:15];
-    logic   decision [1:15];
-    logic   window;
+    real     sense_weight;
+    real     scale;
+    real     tap_v [1:15];
+    logic    decision [1:15];
+    logic    [15:1] compared;
+    logic    window;
     realtime window_start;
+    realtime enable_start;
 
     // parameter file: one "name value" pair a line, # starts a comment line
     task automatic read_parameters(input string path);
@@ -96,17 +99,29 @@ module lands_analog_model (
         sense_weight = 1.0 - $exp(-STEP_NS / sense_tau_ns);
         SENSE = 0.0;
         ATEST_DRIVE = 0.0;
-        THERM = '0;
+        compared = '0;
         REFOK = 1'b0;
         window = 1'b0;
         window_start = 0;
+        enable_start = 0;
         for (int k = 1; k <= 15; k++)
             decision[k] = 1'b0;
     end
 
+    // power-down
+    // the core restarts from nothing at every EN rise, so REFOK takes its
+    // full fitted delay even after a pulse too short to discharge the core
+    always @(posedge EN)
+        enable_start = $realtime;
+
+    // the DRIVE pull-down holds every comparator output high at once
+    assign THERM = EN ? compared : '1;
+
     always #(STEP_NS) begin
         // core current falls linearly from drop-out to zero at dead_v
-        if (VDD >= dropout_v)
+        if (!EN)
+            scale = 0.0;
+        else if (VDD >= dropout_v)
             scale = 1.0;
         else if (VDD <= dead_v)
             scale = 0.0;
@@ -116,8 +131,9 @@ module lands_analog_model (
         for (int k = 1; k <= 15; k++)
             tap_v[k] = scale * (tap_mv[k] + line_mv_per_v[k] * (VDD - fit_v[k])) / 1000.0;
 
-        // sense pole of the divider
-        SENSE = SENSE + ((TM && !REFOUT ? ATEST : divider_ratio * VDD) - SENSE) * sense_weight;
+        // sense pole of the divider, whose series switch cuts it from VDD
+        // while EN is low
+        SENSE = SENSE + ((TM && !REFOUT ? ATEST : EN ? divider_ratio * VDD : 0.0) - SENSE) * sense_weight;
         ATEST_DRIVE = TM && REFOUT ? tap_v[15] : 0.0;
 
         // REFOK: supply above its trip, with hysteresis, for the core's settling time
@@ -125,14 +141,15 @@ module lands_analog_model (
             window = !window;
             window_start = $realtime;
         end
-        REFOK = window && ($realtime - window_start) >= refok_delay_us * 1000.0;
+        REFOK = EN && window
+                && $realtime - (window_start > enable_start ? window_start : enable_start) >= refok_delay_us * 1000.0;
 
         // comparators: offset referred to the input, a fixed delay to the
         // output; until REFOK they read above, as unbiased ones do at power-up
         for (int k = 1; k <= 15; k++) begin
-            if (((SENSE - tap_v[k]) * 1000.0 > offset_mv[k] || (!REFOK && VDD > dead_v)) != decision[k]) begin
+            if ((!EN || (SENSE - tap_v[k]) * 1000.0 > offset_mv[k] || (!REFOK && VDD > dead_v)) != decision[k]) begin
                 decision[k] = !decision[k];
-                THERM[k] <= #(compare_delay_ns) decision[k];
+                compared[k] <= #(compare_delay_ns) decision[k];
             end
         end
     end
@@ -145,9 +162,13 @@ module lands (
     input  real         ATEST,
     input  logic        CLK,
     input  logic        RST_N,
+    input  logic        EN,
     input  logic        TM,
     input  logic        REFOUT,
+    input  logic [3:0]  THR,
     output logic [3:0]  CODE,
+    output logic        ALERT,
+    output logic        READY,
     output real         ATEST_DRIVE
 );
 
@@ -158,6 +179,7 @@ module lands (
     lands_analog_model analog (
         .VDD         (VDD),
         .ATEST       (ATEST),
+        .EN          (EN),
         .TM          (TM),
         .REFOUT      (REFOUT),
         .THERM       (therm),
@@ -169,9 +191,13 @@ module lands (
     lands_encoder encoder (
         .CLK   (CLK),
         .RST_N (RST_N),
+        .EN    (EN),
         .REFOK (refok),
         .THERM (therm),
-        .CODE  (CODE)
+        .THR   (THR),
+        .CODE  (CODE),
+        .ALERT (ALERT),
+        .READY (READY)
     );
 
 endmodule

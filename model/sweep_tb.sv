@@ -7,6 +7,8 @@ module lands_sweep_tb;
     real  atest_drive;
     logic clk = 1'b0;
     logic [3:0] code;
+    logic alert;
+    logic ready;
     string output_file;
     int   handle;
 
@@ -15,9 +17,13 @@ module lands_sweep_tb;
         .ATEST       (0.0),
         .CLK         (clk),
         .RST_N       (1'b1),
+        .EN          (1'b1),
         .TM          (1'b0),
         .REFOUT      (1'b0),
+        .THR         (4'd0),
         .CODE        (code),
+        .ALERT       (alert),
+        .READY       (ready),
         .ATEST_DRIVE (atest_drive)
     );
 

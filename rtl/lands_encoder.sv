@@ -25,7 +25,7 @@ module lands_encoder #(
     logic [3:0]           next_code;
     logic                 next_alert;
 
-    // one sampling flop, since at 1 MHz it has about a microsecond to
+    // one sampling flop, because at 1 MHz it has about a microsecond to
     // resolve and a second stage would add a cycle to the sag latency
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
@@ -34,8 +34,8 @@ module lands_encoder #(
             therm_sample <= THERM;
     end
 
-    // REFOK or EN low clears the hold-off at once, so that a drop-out or a
-    // power-down while CLK is stopped still restarts the count
+    // REFOK or EN low clears the hold-off without a clock, so a drop-out or
+    // a power-down while CLK is stopped still restarts the count
     assign refok_clear_n = RST_N & REFOK & EN;
 
     always_ff @(posedge CLK or negedge refok_clear_n) begin
@@ -55,7 +55,7 @@ module lands_encoder #(
 
     assign settled = refok_sample && hold == HOLD_BITS'(HOLD_CYCLES);
 
-    // ones count, which absorbs any bubble
+    // a ones count absorbs any bubble in the thermometer
     always_comb begin
         ones = 4'd0;
         for (int k = 1; k <= 15; k++)
@@ -64,8 +64,8 @@ module lands_encoder #(
 
     assign next_code = settled ? ones : 4'd0;
 
-    // alert with one code of hysteresis; code 15 clears it at THR = 15,
-    // which has no code above it
+    // alert with one code of hysteresis, except at THR = 15, where no code
+    // lies above the threshold and code 15 clears it
     always_comb begin
         if (THR == 4'd0)
             next_alert = 1'b0;

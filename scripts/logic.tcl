@@ -1,10 +1,11 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
 
 # Each bench makes far more checks than these, so a count below one means a
 # scenario or the clock did not run.
-set minimum_checks {checks 1500 reset_checks 50}
+set minimum_checks {checks 12000 reset_checks 50}
 
 # The "name = count" lines of a simulation's output, as a dictionary. Each
 # name must be printed exactly once as a whole number. A line that starts
@@ -67,25 +68,28 @@ proc simulate {folder top sources arguments names} {
     return $counts
 }
 
+# the model is fitted in the run folder as the model bench fits it, unless a
+# parameter file is given by hand
 proc main {arguments} {
     global root minimum_checks
     if {[llength $arguments] > 1} {
         error "usage: tclsh scripts/logic.tcl ?PARAMETER_FILE?"
     }
-    set parameters [file join $root doc records model_tt.txt]
-    if {[llength $arguments] == 1} {
-        set parameters [file normalize [lindex $arguments 0]]
-    }
-    if {![file readable $parameters]} {
-        error "cannot read the parameter file $parameters"
-    }
-
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set folder [file normalize $::env(SIGNOFF_DIR)]
     } else {
         set folder [file join $root build logic]
     }
     file mkdir $folder
+
+    if {[llength $arguments] == 1} {
+        set parameters [file normalize [lindex $arguments 0]]
+        if {![file readable $parameters]} {
+            error "cannot read the parameter file $parameters"
+        }
+    } elseif {[catch {model::fit_parameters $folder} parameters]} {
+        error "model fit failed: $parameters"
+    }
 
     set model [file join $root model lands.sv]
     set encoder [file join $root rtl lands_encoder.sv]

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    variable benches {transfer tester mismatch ramp startup sag brownout dropout tempco line loop}
+    variable benches {transfer tester mismatch ramp startup sag brownout enable alert dropout tempco line loop}
 
     # converter thresholds
     variable first_threshold 1.36
@@ -25,8 +25,19 @@ namespace eval measure {
     variable regulation_band 0.064
     variable settle_fraction 0.01
 
-    # three clock cycles of encoder latency plus one for the comparators, at 1 MHz
+    # latency window of the excess-code rows, which covers two clock cycles
+    # at 1 MHz (sampling flop and output register) and the comparator delay
     variable sag_window 4e-6
+
+    # power-down and wake-up
+    variable supply_on 1.0
+    variable off_least 60e-6
+    variable off_window 50e-6
+    variable wake_least 150e-6
+    variable wake_allowance 0.5e-6
+
+    # READY and ALERT come from a dac_bridge at 0 V and 1 V
+    variable logic_level 0.5
 
     # drop-out, as fractions of tap15 at the top of the sweep
     variable dropout_figure 0.01
@@ -492,6 +503,200 @@ proc measure::sag {table} {
 # a sag to 0.9 V with the reset never asserted
 proc measure::brownout {table} {
     sag $table
+}
+
+# power-down and wake-up
+
+# Each period is {state first last begin end}, with state off while the
+# supply is below supply_on and otherwise high or low, its first and last
+# sample, and the times of its edges. Edges are interpolated where EN crosses
+# half the supply or the supply crosses supply_on, and the table's ends bound
+# the first and last periods.
+proc measure::enable_periods {time vdd en} {
+    variable supply_on
+    set states [lmap volts $vdd level $en {
+        expr {$volts < $supply_on ? "off" : ($level > $volts / 2.0 ? "high" : "low")}
+    }]
+    set periods {}
+    set first 0
+    set begin [lindex $time 0]
+    set count [llength $states]
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i < $count && [lindex $states $i] eq [lindex $states $i-1]} {
+            continue
+        }
+        if {$i == $count} {
+            set end [lindex $time end]
+        } else {
+            if {[lindex $vdd $i-1] >= $supply_on && [lindex $vdd $i] >= $supply_on} {
+                set before [expr {[lindex $en $i-1] - [lindex $vdd $i-1] / 2.0}]
+                set after [expr {[lindex $en $i] - [lindex $vdd $i] / 2.0}]
+            } else {
+                set before [expr {[lindex $vdd $i-1] - $supply_on}]
+                set after [expr {[lindex $vdd $i] - $supply_on}]
+            }
+            set start [lindex $time $i-1]
+            set end [expr {$start + $before / ($before - $after) * ([lindex $time $i] - $start)}]
+        }
+        lappend periods [list [lindex $states $i-1] $first [expr {$i - 1}] $begin $end]
+        set first $i
+        set begin $end
+    }
+    return $periods
+}
+
+# time-weighted mean over from..to, linear between samples
+proc measure::mean_over {time values from to} {
+    set area 0.0
+    for {set i 1} {$i < [llength $time]} {incr i} {
+        set start [lindex $time $i-1]
+        set stop [lindex $time $i]
+        set left [expr {max($start, $from)}]
+        set right [expr {min($stop, $to)}]
+        if {$right <= $left} {
+            continue
+        }
+        set before [lindex $values $i-1]
+        set slope [expr {([lindex $values $i] - $before) / ($stop - $start)}]
+        set sum [expr {2.0 * $before + $slope * ($left - $start + $right - $start)}]
+        set area [expr {$area + $sum / 2.0 * ($right - $left)}]
+    }
+    expr {$area / ($to - $from)}
+}
+
+proc measure::microseconds {seconds} {
+    format %.2f [expr {$seconds * 1e6}]
+}
+
+# A wake is judged only from low to high, so the power-up is left to the
+# ramp rows. The deck's 150 us high periods can measure a little short between
+# interpolated edges, so wake_allowance is given.
+proc measure::enable {table} {
+    variable code_margin
+    variable logic_level
+    variable off_least
+    variable off_window
+    variable wake_least
+    variable wake_allowance
+    need_rows $table 2
+    set path [dict get $table path]
+    set time [time_column $table]
+    set vdd [column $table vdd]
+    set code [column $table code]
+    set ready [column $table ready]
+    set current [column $table ivdd]
+    set periods [enable_periods $time $vdd [column $table en]]
+
+    # supply current at the end of each long power-down
+    set currents {}
+    foreach period $periods {
+        lassign $period state first last begin end
+        if {$state eq "low" && $end - $begin >= $off_least} {
+            set mean [mean_over $time $current [expr {$end - $off_window}] $end]
+            lappend currents off_current_na [expr {$mean * 1e9}] 2
+        }
+    }
+    if {[llength $currents] == 0} {
+        fail "$path has no EN low period of [microseconds $off_least] us"
+    }
+
+    # wake-ups
+    set settles {}
+    set previous ""
+    foreach period $periods {
+        lassign $period state first last begin end
+        set wake [expr {$previous eq "low" && $state eq "high"}]
+        set previous $state
+        if {!$wake || $end - $begin < $wake_least - $wake_allowance} {
+            continue
+        }
+        set last_bad -1
+        for {set i $first} {$i <= $last} {incr i} {
+            if {abs([lindex $code $i] - [ideal [lindex $vdd $i]]) > $code_margin
+                    || [lindex $ready $i] <= $logic_level} {
+                set last_bad $i
+            }
+        }
+        if {$last_bad == $last} {
+            fail "the wake at [microseconds $begin] us in $path never settles\
+                within its high period of [microseconds [expr {$end - $begin}]] us"
+        }
+        set settle 0.0
+        if {$last_bad >= 0} {
+            set settle [expr {([lindex $time $last_bad+1] - $begin) * 1e6}]
+        }
+        lappend settles settle_us $settle 2
+    }
+    if {[llength $settles] == 0} {
+        fail "$path has no EN rise followed by [microseconds $wake_least] us high"
+    }
+
+    concat $currents $settles [excess_codes $table]
+}
+
+# alert
+
+# The sweep is split at its lowest supply while READY is high. An ALERT edge
+# counts only with READY high on both of its samples.
+proc measure::alert {table} {
+    variable logic_level
+    need_rows $table 3
+    set path [dict get $table path]
+    set time [time_column $table]
+    set vdd [column $table vdd]
+    set alert [column $table alert]
+    set ready [column $table ready]
+
+    set bottom -1
+    set first_ready -1
+    set last_ready -1
+    set i 0
+    foreach volts $vdd state $ready {
+        if {$state > $logic_level} {
+            if {$first_ready < 0} {
+                set first_ready $i
+            }
+            set last_ready $i
+            if {$bottom < 0 || $volts < [lindex $vdd $bottom]} {
+                set bottom $i
+            }
+        }
+        incr i
+    }
+    if {$first_ready < 0} {
+        fail "READY never rises in $path"
+    }
+    if {$bottom == $first_ready || $bottom == $last_ready} {
+        fail "vdd in $path has no minimum while READY is high"
+    }
+
+    # last rise before the minimum, first fall after it
+    set rise nan
+    set fall nan
+    set last [expr {[llength $vdd] - 1}]
+    for {set i 0} {$i < $last} {incr i} {
+        if {[lindex $ready $i] <= $logic_level || [lindex $ready $i+1] <= $logic_level} {
+            continue
+        }
+        set before [lindex $alert $i]
+        set after [lindex $alert $i+1]
+        if {$i < $bottom && $before < $logic_level && $after >= $logic_level} {
+            set rise [expr {$i + ($logic_level - $before) / double($after - $before)}]
+        } elseif {$i >= $bottom && $before > $logic_level && $after <= $logic_level} {
+            set fall [expr {$i + ($logic_level - $before) / double($after - $before)}]
+            break
+        }
+    }
+    if {![known $rise]} {
+        fail "ALERT in $path does not rise before the supply minimum"
+    }
+    if {![known $fall]} {
+        fail "ALERT in $path does not fall after the supply minimum"
+    }
+
+    set fall_volts [at $vdd $rise]
+    set rise_volts [at $vdd $fall]
+    list fall_v $fall_volts 5 rise_v $rise_volts 5 hysteresis_mv [expr {($rise_volts - $fall_volts) * 1000.0}] 2
 }
 
 # reference

@@ -5,7 +5,9 @@
 * reference, start-up and comparator bias
 xref VDD VSS EAO PG KICK SUPPLYLOW IBIAS REFOK
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 lands_ref
-xstartup VDD VSS EN PG TAP15 KICK lands_startup
+xstartup VDDSTARTUP VSS EN PG TAP15 KICK lands_startup
+* the start-up cell's supply through its own zero-volt source, read by the current bench
+vstartup VDD VDDSTARTUP 0
 xbias VDD VSS EN IBIAS NBIAS PBIAS lands_bias
 
 * sense path
@@ -30,7 +32,8 @@ xcmp14 VDD VSS EN SENSE TAP14 NBIAS PBIAS THERM14 lands_cmp
 xcmp15 VDD VSS EN SENSE TAP15 NBIAS PBIAS THERM15 lands_cmp
 
 * supply monitor for refok, high below 1.166 V; note that with no bias its
-* output is left to leakage, so the hold-off must cover the bias settling
+* output is left to leakage, so the hold-off must cover the bias settling.
+* With EN low it is held high, which also clamps the regulation window in lands_ref
 xcmplow VDD VSS EN TAP1 DIVLOW NBIAS PBIAS SUPPLYLOW lands_cmp
 
 * wire loads between the blocks, a row of 15 comparators at 20 um pitch;

@@ -10,6 +10,7 @@ set decimals {
     transition_v 5 error_mv 2 t??_mv 2 settle_us 2 ramp_us 1 excess_codes 2
     ppm_per_c 2 change_mv 3 phase_margin_deg 2 unity_gain_hz g
     vdd_1pct_v 4 refok_margin_mv 2 refok_false_points 0
+    off_current_na 2 fall_v 5 rise_v 5 hysteresis_mv 2
 }
 
 source [file join $root tests report.tcl]
@@ -258,6 +259,24 @@ expect sag_recovery [case sag_recovery] {{excess_codes 9.0}}
 expect brownout_below [case brownout_below] {{excess_codes 1.0}}
 expect brownout_above [case brownout_above] {{excess_codes 0.0}}
 
+# enable, supply current over the last 50 us of the 100 us power-downs at
+# 150 us and 577 us, wakes at 250, 402 and 689 us, and code 15 against an
+# ideal 12 while the first or the last wake settles
+
+expect enable_wakes [case enable_wakes] {
+    {off_current_na 19.503} {off_current_na 21.36}
+    {settle_us 80.51} {settle_us 58.51} {settle_us 120.51} {excess_codes 3.0}
+}
+expect enable_swapped [case enable_swapped] {
+    {off_current_na 21.36} {off_current_na 19.503}
+    {settle_us 120.51} {settle_us 58.51} {settle_us 80.51} {excess_codes 3.0}
+}
+
+# alert, ALERT rising at 1.5994 V and falling at 1.6407 V with READY high
+foreach name {alert_sweep alert_flicker} {
+    expect $name [case $name] {{fall_v 1.5994} {rise_v 1.6407} {hysteresis_mv 41.3}}
+}
+
 # dropout, tap15 linear between 0.639 V at 1.00 V and 0.630 V at 0.90 V, and
 # between 0.630 V and 0.500 V at 0.80 V, with refok dropping from vdd to 0
 # over 20 mV
@@ -370,6 +389,17 @@ foreach {name cause} {
     tempco_two_points "2 data rows"
     line_short "does not reach 1.98"
     line_resistor_outside "does not reach 1.98"
+    enable_unsettled "wake at 689.00 us .* never settles"
+    enable_short_wake "no EN rise followed by 150.00 us high"
+    enable_short_off "no EN low period of 60.00 us"
+    enable_no_current "no column ivdd"
+    enable_empty "is empty"
+    alert_no_rise "does not rise before"
+    alert_no_fall "does not fall after"
+    alert_no_ready "READY never rises"
+    alert_no_minimum "no minimum while READY is high"
+    alert_no_column "no column alert"
+    alert_empty "is empty"
 } {
     expect_error $name [case $name] $cause
 }

@@ -94,6 +94,19 @@ N 2180 230 2220 230 {}
 N 2180 230 2180 380 {}
 N 2180 380 2220 380 {}
 N 2260 305 2640 305 {}
+N 2050 480 2080 480 {}
+N 2120 305 2120 450 {}
+N 2120 510 2120 640 {}
+N 2120 480 2150 480 {}
+N 2520 0 2900 0 {}
+N 2520 640 2900 640 {}
+N 2720 305 2760 305 {}
+N 2760 130 2760 480 {}
+N 2800 0 2800 100 {}
+N 2800 160 2800 450 {}
+N 2800 510 2800 640 {}
+N 2800 130 2830 130 {}
+N 2800 480 2830 480 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 640 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 0 720 0 0 {name=p20 lab=EN}
@@ -145,3 +158,16 @@ C {lab_pin.sym} 2290 230 0 1 {name=l26 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 380 0 0 {name=M15 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 2290 380 0 1 {name=l27 lab=VSS}
 C {lab_wire.sym} 1900 305 0 1 {name=l28 lab=DRIVE}
+T {0.42/0.5, drive to vss while en is low,
+so m14 holds out high alone and
+supplylow clamps the window in lands_ref} 2130 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=M16 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2050 480 0 0 {name=l29 lab=ENB}
+C {lab_pin.sym} 2150 480 0 1 {name=l30 lab=VSS}
+T {0.42/0.5 pair, enb} 2840 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 130 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 480 0 0 {name=M18 model=nfet_01v8 spiceprefix=X W=0.42 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2720 305 0 0 {name=l31 lab=EN}
+C {lab_pin.sym} 2830 130 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 2830 480 0 1 {name=l33 lab=VSS}
+C {lab_wire.sym} 2800 305 0 1 {name=l34 lab=ENB}

@@ -205,6 +205,8 @@ N 2120 1190 2480 1190 {}
 N 2480 1110 2560 1110 {}
 N 2480 1110 2480 1560 {}
 N 2480 1560 2560 1560 {}
+N 1820 1590 1820 1700 {}
+N 1820 1560 1850 1560 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 820 0 1 {name=p2 lab=VSS}
 C {opin.sym} 3700 300 0 0 {name=p3 lab=EAO}
@@ -360,3 +362,11 @@ C {lab_pin.sym} 3190 1560 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 2840 1560 0 0 {name=l90 lab=SUPPLYLOW}
 C {lab_pin.sym} 3120 1560 0 0 {name=l91 lab=KICK}
 C {lab_wire.sym} 2130 1190 0 1 {name=l92 lab=WBAD}
+T {0.42/1, holds oklow low while supplylow
+is high, which includes power-down, so the
+nand of the window outputs never sits between
+its thresholds with the window's tails off} 1860 1600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1560 0 0 {name=MSL model=nfet_01v8_lvt spiceprefix=X W=0.42 L=1 nf=1 mult=1}
+C {lab_pin.sym} 1820 1530 0 1 {name=l93 lab=OKLOW}
+C {lab_pin.sym} 1780 1560 0 0 {name=l94 lab=SUPPLYLOW}
+C {lab_pin.sym} 1850 1560 0 1 {name=l95 lab=VSS}

@@ -22,18 +22,26 @@ module lands_tb;
     real  atest_drive;
     logic clk;
     logic rst_n;
+    logic en;
     logic tm;
     logic refout;
+    logic [3:0] thr;
     wire  [3:0] code;
+    wire  alert;
+    wire  ready;
 
     lands dut (
         .VDD         (vdd),
         .ATEST       (atest),
         .CLK         (clk),
         .RST_N       (rst_n),
+        .EN          (en),
         .TM          (tm),
         .REFOUT      (refout),
+        .THR         (thr),
         .CODE        (code),
+        .ALERT       (alert),
+        .READY       (ready),
         .ATEST_DRIVE (atest_drive)
     );
 
@@ -208,19 +216,70 @@ module lands_tb;
         end
     endtask
 
+    task automatic check_alert(input logic level);
+        checks++;
+        if (alert !== level) begin
+            failures++;
+            $display("mismatch at %.3f us: vdd %.4f V, THR %0d, code %0d, expected ALERT %0d, ALERT %b (%s)",
+                     $realtime / 1000.0, vdd, thr, code, level, alert, scenario);
+        end
+    endtask
+
+    task automatic check_ready(input logic level);
+        checks++;
+        if (ready !== level) begin
+            failures++;
+            $display("mismatch at %.3f us: vdd %.4f V, expected READY %0d, READY %b (%s)",
+                     $realtime / 1000.0, vdd, level, ready, scenario);
+        end
+    endtask
+
+    // powered down: comparators high and REFOK low whatever the supply
+    task automatic check_power_down;
+        checks++;
+        if (dut.therm !== '1 || dut.refok !== 1'b0) begin
+            failures++;
+            $display("mismatch at %.3f us: EN low, THERM %b, REFOK %b (%s)",
+                     $realtime / 1000.0, dut.therm, dut.refok, scenario);
+        end
+    endtask
+
+    // ALERT is set by a code below THR and cleared by a code of THR + 1 or
+    // more, or by code 15 at THR 15, and THR 0 never sets it
+    function automatic logic next_alert(input logic previous, input int value, input int limit);
+        int clear_at;
+        clear_at = limit == 15 ? 15 : limit + 1;
+        if (limit == 0)
+            return 1'b0;
+        if (value < limit)
+            return 1'b1;
+        if (value >= clear_at)
+            return 1'b0;
+        return previous;
+    endfunction
+
     // clock, with a hold check at every edge that a stopped clock skips
     logic clock_enable;
     logic [3:0] held_code;
+    logic expected_alert;
+    logic expected_ready;
     logic reset_since_edge;
 
     initial begin
         clk = 1'b0;
         #(FIRST_EDGE_NS);
         forever begin
-            if (clock_enable)
+            if (clock_enable) begin
                 clk = 1'b1;
-            else
-                check_code(16'b1 << (reset_since_edge || !rst_n ? 0 : held_code));
+            end else if (reset_since_edge || !rst_n) begin
+                check_code(16'b1);
+                check_alert(1'b0);
+                check_ready(1'b0);
+            end else begin
+                check_code(16'b1 << held_code);
+                check_alert(expected_alert);
+                check_ready(expected_ready);
+            end
             #(PERIOD_NS / 2.0) clk = 1'b0;
             #(PERIOD_NS / 2.0);
         end
@@ -237,17 +296,23 @@ module lands_tb;
     int          qualifying_edge;
     real         last_edge_ns;
 
-    always @(negedge dut.refok or negedge rst_n)
+    // EN low acts as REFOK low
+    always @(negedge dut.refok or negedge en or negedge rst_n)
         qualified = 1'b0;
 
     always @(negedge rst_n) begin
         reset_since_edge = 1'b1;
-        #1 check_code(16'b1);
+        expected_alert = 1'b0;
+        expected_ready = 1'b0;
+        #1;
+        check_code(16'b1);
+        check_alert(1'b0);
+        check_ready(1'b0);
     end
 
     always @(posedge clk) begin
         edge_index++;
-        if (!qualified && dut.refok && rst_n) begin
+        if (!qualified && dut.refok && en && rst_n) begin
             qualified = 1'b1;
             qualifying_edge = edge_index;
         end
@@ -257,11 +322,12 @@ module lands_tb;
         else
             window_codes(sample);
 
-        // CODE stays 0 at the edge that first samples REFOK high and the 48
-        // after it. The first edge after a stopped clock loads the sample
-        // taken before the stop, so that code passes as well as the current
-        // one, and the second edge must be right.
-        if (!rst_n || !qualified || edge_index <= qualifying_edge + HOLDOFF_CYCLES)
+        // CODE stays 0 and READY low at the edge that first samples REFOK
+        // high and the 48 after it. The first edge after a stopped clock
+        // loads the sample taken before the stop, so that code passes as
+        // well as the current one, and the second edge must be right.
+        expected_ready = rst_n && qualified && edge_index > qualifying_edge + HOLDOFF_CYCLES;
+        if (!expected_ready)
             allowed = 16'b1;
         else if ($realtime - last_edge_ns > 1.5 * PERIOD_NS)
             allowed = previous_sample | sample;
@@ -273,6 +339,12 @@ module lands_tb;
 
         #1;
         check_code(allowed);
+        check_ready(expected_ready);
+        if (!rst_n)
+            expected_alert = 1'b0;
+        else if (!$isunknown(code))
+            expected_alert = next_alert(expected_alert, code, thr);
+        check_alert(expected_alert);
         held_code = code;
     end
 
@@ -371,6 +443,67 @@ module lands_tb;
         wait_us(HOLDOFF_CYCLES + 6);
     endtask
 
+    task automatic set_thr(input int value);
+        to_phase(300.0);
+        #2 thr = value;
+        #8;
+    endtask
+
+    task automatic set_en(input logic level);
+        to_phase(300.0);
+        #2 en = level;
+        #8;
+    endtask
+
+    // the core restarts from nothing, so REFOK rises its fitted delay after
+    // EN, counted from 8 ns before the call
+    task automatic expect_restart;
+        wait_us(refok_delay_us - 0.5);
+        check_refok(1'b0);
+        if (clock_enable)
+            check_ready(1'b0);
+        wait_us(1.0);
+        check_refok(1'b1);
+        if (clock_enable) begin
+            requalify();
+            check_ready(1'b1);
+        end
+    endtask
+
+    // power-down of 2 us or more, in which ALERT reads code 0
+    task automatic power_down_for(input real microseconds);
+        set_en(1'b0);
+        wait_us(2.0);
+        check_power_down();
+        if (clock_enable) begin
+            check_ready(1'b0);
+            check_code(16'b1);
+            check_alert(thr != 0);
+        end
+        wait_us(microseconds - 2.0);
+        check_power_down();
+        set_en(1'b1);
+        expect_restart();
+    endtask
+
+    task automatic pulse_en(input real width_ns);
+        to_phase(300.0);
+        #2 en = 1'b0;
+        #(width_ns - 1.0) check_power_down();
+        #1 en = 1'b1;
+        #8;
+    endtask
+
+    task automatic settle(input int value);
+        set_vdd(level(value));
+        wait_us(8.0);
+    endtask
+
+    task automatic expect_alert(input int value, input logic level);
+        settle(value);
+        check_alert(level);
+    endtask
+
     initial begin
         if (!$value$plusargs("parameters=%s", parameter_file))
             $fatal(1, "bench: no +parameters=FILE given");
@@ -381,6 +514,10 @@ module lands_tb;
         tm = 1'b0;
         refout = 1'b0;
         rst_n = 1'b0;
+        en = 1'b1;
+        thr = 4'd1;
+        expected_alert = 1'b0;
+        expected_ready = 1'b0;
         clock_enable = 1'b1;
         therm_forced = 1'b0;
         qualified = 1'b0;
@@ -397,19 +534,30 @@ module lands_tb;
 
         // power-up ramps from 0 V, with the power-on reset below 1.0 V
         power_up(1.30);
-        wait_us(refok_delay_us + HOLDOFF_CYCLES + 20.0);
+        wait_us(refok_delay_us + 5.0);
+        check_ready(1'b0);
+        check_alert(1'b1);
+        wait_us(HOLDOFF_CYCLES + 15.0);
         check_refok(1'b1);
+        check_ready(1'b1);
+        check_alert(1'b1);
         power_down();
         wait_us(20.0);
 
         scenario = "power-up to 1.98 V";
+        thr = 4'd14;
         power_up(1.98);
         wait_us(refok_delay_us + 5.0);
         check_refok(1'b1);
+        check_ready(1'b0);
+        check_alert(1'b1);
         requalify();
+        check_ready(1'b1);
+        check_alert(1'b0);
 
         // steps
         scenario = "steps between codes";
+        set_thr(7);
         for (int i = 0; i < 10; i++) begin
             set_vdd(level(step_codes[i]));
             wait_us(8.0);
@@ -424,6 +572,7 @@ module lands_tb;
         end
 
         scenario = "slow ramps";
+        set_thr(14);
         set_vdd(1.30);
         wait_us(8.0);
         ramp(1.98, 340.0);
@@ -433,6 +582,7 @@ module lands_tb;
 
         // sags that keep REFOK high
         scenario = "sag below 1.36 V";
+        set_thr(1);
         set_vdd(level(7));
         wait_us(8.0);
         ramp(sag_v, 2.0);
@@ -454,6 +604,8 @@ module lands_tb;
         ramp(0.90, 5.0);
         wait_us(30.0);
         check_refok(1'b0);
+        check_ready(1'b0);
+        check_alert(1'b1);
         ramp(1.98, 5.0);
         wait_us(refok_delay_us);
         requalify();
@@ -470,6 +622,7 @@ module lands_tb;
 
         // clock stopped and restarted
         scenario = "clock stopped";
+        set_thr(9);
         stop_clock();
         wait_us(20.0);
         start_clock();
@@ -525,6 +678,7 @@ module lands_tb;
 
         // REFOK pulled low on the encoder input only
         scenario = "REFOK forced low between edges";
+        set_thr(10);
         set_vdd(level(9));
         wait_us(8.0);
         pulse_refok(200.0);
@@ -550,6 +704,7 @@ module lands_tb;
 
         // reset pulses
         scenario = "reset pulse between edges";
+        set_thr(11);
         set_vdd(level(10));
         wait_us(8.0);
         pulse_reset(300.0);
@@ -575,6 +730,7 @@ module lands_tb;
 
         // thermometer bubbles
         scenario = "bubbles";
+        set_thr(8);
         set_vdd(level(7));
         wait_us(8.0);
         force_therm(15'b000_0000_0101_1111, 3);
@@ -587,6 +743,247 @@ module lands_tb;
         force_therm(15'b100_0000_0000_0001, 1);
         release_therm();
         wait_us(5.0);
+
+        // alert threshold, with the code held in the middle of each step
+        scenario = "THR 7";
+        set_thr(7);
+        expect_alert(9, 1'b0);
+        expect_alert(7, 1'b0);
+        expect_alert(6, 1'b1);
+        expect_alert(7, 1'b1);
+        expect_alert(8, 1'b0);
+        expect_alert(7, 1'b0);
+        expect_alert(0, 1'b1);
+        expect_alert(15, 1'b0);
+
+        scenario = "THR 1";
+        set_thr(1);
+        expect_alert(2, 1'b0);
+        expect_alert(1, 1'b0);
+        expect_alert(0, 1'b1);
+        expect_alert(1, 1'b1);
+        expect_alert(2, 1'b0);
+
+        scenario = "THR 14";
+        set_thr(14);
+        expect_alert(15, 1'b0);
+        expect_alert(14, 1'b0);
+        expect_alert(13, 1'b1);
+        expect_alert(14, 1'b1);
+        expect_alert(15, 1'b0);
+
+        scenario = "THR 15";
+        set_thr(15);
+        expect_alert(15, 1'b0);
+        expect_alert(14, 1'b1);
+        expect_alert(15, 1'b0);
+        expect_alert(0, 1'b1);
+        expect_alert(15, 1'b0);
+
+        scenario = "THR 0";
+        set_thr(5);
+        expect_alert(0, 1'b1);
+        set_thr(0);
+        wait_us(3.0);
+        check_alert(1'b0);
+        expect_alert(15, 1'b0);
+        expect_alert(1, 1'b0);
+        expect_alert(0, 1'b0);
+
+        // the controller moves THR with the code at 7
+        scenario = "THR changed while running";
+        settle(7);
+        set_thr(3);
+        wait_us(3.0);
+        check_alert(1'b0);
+        set_thr(10);
+        wait_us(3.0);
+        check_alert(1'b1);
+        set_thr(8);
+        wait_us(3.0);
+        check_alert(1'b1);
+        set_thr(7);
+        wait_us(3.0);
+        check_alert(1'b1);
+        set_thr(6);
+        wait_us(3.0);
+        check_alert(1'b0);
+        set_thr(7);
+        wait_us(3.0);
+        check_alert(1'b0);
+        set_thr(0);
+        wait_us(3.0);
+        check_alert(1'b0);
+        set_thr(15);
+        wait_us(3.0);
+        check_alert(1'b1);
+        for (int value = 0; value <= 15; value++) begin
+            set_thr(value);
+            wait_us(1.0);
+        end
+
+        scenario = "THR changed with the clock stopped";
+        set_thr(4);
+        wait_us(3.0);
+        stop_clock();
+        set_thr(12);
+        wait_us(3.0);
+        check_alert(1'b0);
+        start_clock();
+        wait_us(3.0);
+        check_alert(1'b1);
+
+        // code 14 and 15 in turn at THR 15, which has no hysteresis
+        scenario = "THR 15, code alternating between 14 and 15";
+        set_thr(15);
+        for (int i = 0; i < 8; i++) begin
+            settle(15);
+            check_alert(1'b0);
+            settle(14);
+            check_alert(1'b1);
+        end
+
+        scenario = "THR 15, VDD dithering at threshold 15";
+        for (int i = 0; i < 20; i++) begin
+            set_vdd(threshold[15] + (i % 2 == 0 ? 0.0015 : -0.0015));
+            wait_us(1.0);
+        end
+        settle(15);
+
+        scenario = "THR 15, thermometer alternating between 14 and 15 each cycle";
+        for (int i = 0; i < 8; i++) begin
+            force_therm(15'b011_1111_1111_1111, 1);
+            force_therm(15'b111_1111_1111_1111, 1);
+        end
+        release_therm();
+        wait_us(5.0);
+
+        // power-down with the clock running
+        scenario = "enable duty-cycled";
+        set_thr(5);
+        settle(9);
+        for (int i = 0; i < 3; i++)
+            power_down_for(100.0);
+        check_alert(1'b0);
+
+        scenario = "enable low for 2 us";
+        power_down_for(2.0);
+
+        scenario = "enable low for 20 us with THR 0";
+        set_thr(0);
+        power_down_for(20.0);
+
+        scenario = "enable low for 200 ns between edges";
+        set_thr(12);
+        pulse_en(200.0);
+        expect_restart();
+
+        scenario = "enable low over one edge";
+        pulse_en(1000.0);
+        expect_restart();
+
+        scenario = "enable low through a sag below 1.36 V";
+        set_thr(3);
+        set_en(1'b0);
+        ramp(sag_v, 2.0);
+        wait_us(20.0);
+        check_power_down();
+        ramp(level(9), 2.0);
+        wait_us(5.0);
+        set_en(1'b1);
+        expect_restart();
+
+        scenario = "enable low during the hold-off";
+        power_down_for(10.0);
+        set_en(1'b0);
+        wait_us(20.0);
+        check_ready(1'b0);
+        set_en(1'b1);
+        expect_restart();
+
+        // REFOK held high on the encoder input, so EN alone must clear the
+        // hold-off, and the release meets the core still restarting
+        scenario = "enable low on the encoder alone";
+        set_thr(9);
+        to_phase(300.0);
+        force dut.encoder.REFOK = 1'b1;
+        #2 en = 1'b0;
+        #200 en = 1'b1;
+        wait_us(5.0);
+        to_phase(300.0);
+        #2 en = 1'b0;
+        #2000 en = 1'b1;
+        wait_us(5.0);
+        to_phase(300.0);
+        #2 release dut.encoder.REFOK;
+        #8;
+        wait_us(refok_delay_us);
+        requalify();
+
+        scenario = "reset during a power-down";
+        set_en(1'b0);
+        wait_us(5.0);
+        pulse_reset(300.0);
+        wait_us(5.0);
+        set_en(1'b1);
+        expect_restart();
+
+        // power-down with the clock stopped
+        scenario = "enable low with the clock stopped";
+        set_thr(6);
+        settle(10);
+        stop_clock();
+        wait_us(3.0);
+        power_down_for(30.0);
+        wait_us(10.0);
+        start_clock();
+        wait_us(1.5);
+        check_ready(1'b0);
+        check_alert(1'b1);
+        requalify();
+        check_ready(1'b1);
+
+        scenario = "enable low for 2 us with the clock stopped";
+        stop_clock();
+        pulse_en(2000.0);
+        wait_us(refok_delay_us + 5.0);
+        start_clock();
+        requalify();
+
+        scenario = "clock restarted with enable low";
+        stop_clock();
+        set_en(1'b0);
+        wait_us(10.0);
+        start_clock();
+        wait_us(10.0);
+        check_ready(1'b0);
+        set_en(1'b1);
+        expect_restart();
+
+        scenario = "clock stopped during a power-down";
+        set_en(1'b0);
+        wait_us(5.0);
+        stop_clock();
+        wait_us(10.0);
+        set_en(1'b1);
+        expect_restart();
+        wait_us(5.0);
+        start_clock();
+        requalify();
+
+        // power-up with the monitor disabled, then enabled
+        scenario = "power-up with enable low";
+        power_down();
+        wait_us(20.0);
+        set_en(1'b0);
+        set_thr(2);
+        power_up(1.82);
+        wait_us(refok_delay_us + 10.0);
+        check_power_down();
+        check_ready(1'b0);
+        check_alert(1'b1);
+        set_en(1'b1);
+        expect_restart();
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

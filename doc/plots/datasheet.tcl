@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 set runs build/datasheet
+set tclsh [info nameofexecutable]
 set work $runs/plots
 set thresholds {}
 for {set k 1} {$k <= 15} {incr k} {
@@ -111,7 +112,8 @@ proc run_benches {} {
         {{transfer --corner tt --at temp=27 -j 1}}
         {{ramp --corner tt --at vdd=1.3,1.98 -j 3}
          {tempco --corner tt,ss_cold,ff_hot --at vdd=1.36,1.98 -j 3}
-         {current --corner tt --at vdd=1.3,1.4,1.5,1.6,1.7,1.8,1.9,1.98 -j 3}}
+         {current --corner tt --at vdd=1.3,1.4,1.5,1.6,1.7,1.8,1.9,1.98 -j 3}
+         {enable --corner tt -j 3}}
     }
     set ::running 0
     foreach stream $streams {
@@ -366,6 +368,43 @@ plot [join $plots {, }]
     check_size $png
 }
 
+# average supply current against the enable period, from the enable bench's
+# first wake and first power-down (scripts/duty.tcl)
+proc plot_duty {folder} {
+    global work tclsh
+    set colours {1.3 #2ca02c 1.82 #1f77b4 1.98 #d62728}
+    set plots {}
+    foreach {vdd name} {1.3 tt_vdd_1.3 1.82 tt 1.98 tt_vdd_1.98} {
+        set run [run_folder enable $name]
+        if {[catch {exec $tclsh scripts/duty.tcl $run/enable.dat 2>@1} output]} {
+            fail "scripts/duty.tcl on $run/enable.dat: $output"
+        }
+        write_file $work/duty_$name.txt "$output\n"
+        foreach label {settle_us wake_charge_pc on_current_na off_current_na} {
+            if {![regexp -line "^# $label = (\\S+)" $output -> value]} {
+                fail "scripts/duty.tcl gave no $label for $run"
+            }
+            set figure($label) $value
+        }
+        puts "datasheet: duty at $vdd V: settle $figure(settle_us) us, wake charge $figure(wake_charge_pc) pC,\
+            converting $figure(on_current_na) nA, off $figure(off_current_na) nA"
+        set colour [dict get $colours $vdd]
+        lappend plots "'$work/duty_$name.txt' using (\$1/1000):(\$2/1000) with lines lw 2 lc rgb '$colour' title 'VDD = $vdd V'"
+        set netlist [netlists $run]
+    }
+    set png $folder/duty.png
+    set title "Mean supply current with EN high for the wake-up and ten conversions in each period\\nenable bench, corner tt, 27 C, first wake and first power-down, $netlist"
+    gnuplot duty [string cat [terminal $png $title] "
+set xlabel 'Enable period (ms)'
+set ylabel 'Mean supply current (uA)'
+set logscale xy
+set format y '%g'
+set key top right
+plot [join $plots {, }]
+"]
+    check_size $png
+}
+
 proc finite {value} {
     return [expr {[string is double -strict $value] && ![string match -nocase *n* $value]}]
 }
@@ -387,6 +426,7 @@ switch -- $mode {
         plot_tap15_temperature $folder
         plot_powerup $folder
         plot_current $folder
+        plot_duty $folder
         if {![file exists $record]} {
             fail "threshold record $record is missing (make thresholds), so threshold_temperature.png is not drawn"
         }

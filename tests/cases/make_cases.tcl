@@ -354,6 +354,108 @@ foreach {case plateau} {brownout_below 1.359 brownout_above 1.361} {
         {0 1.98 100 1.98 150 1.98 150.01 0 200 0 210 1.98 260 1.98}]
 }
 
+# enable, EN toggled as in the bench: low 150 to 250 us, 400 to 402 us, 552 to
+# 572 us, 577 to 677 us and 687 to 689 us, with the supply at 1.82 V (ideal
+# code 12) and READY at 1 V
+
+set enable_vdd {0 0 10 1.82 840 1.82}
+set enable_en [concat {0 0 10 1.82} [lrange [steps 1.82 {
+    150 0 250 1.82 400 0 402 1.82 552 0 572 1.82 577 0 677 1.82 687 0 689 1.82
+} 840] 2 end]]
+
+# Supply current in nA over the last 100 us of a power-down ending at end,
+# with a mean over its last 50 us of 19.503 nA (shape a) or 21.36 nA (shape b).
+# Shape a reads 21 nA as a plain mean of the samples.
+proc off_current {shape end} {
+    set points(a) {-55 60 -45 40 -35 40 -34.99 10 0 10 1 7000}
+    set points(b) {-77 30 -37 30 -17 14 0 14 1 7000}
+    set result {}
+    foreach {t value} $points($shape) {
+        lappend result [expr {$end + $t}] $value
+    }
+    return $result
+}
+
+# Code and READY steps take 20 ns, so that each settling time ends on a sample
+# 10 ns after a step's middle.
+proc enable_case {case first second code ready {stop 840}} {
+    global enable_vdd enable_en
+    set current [concat {0 0 10 7000 150 7000} [off_current $first 250] \
+        {552 7000 555 5 572 5 573 7000 577 7000} [off_current $second 677] [list $stop 7000]]
+    set amperes {}
+    foreach {t value} $current {
+        lappend amperes $t [expr {$value * 1e-9}]
+    }
+    write_waveforms $case enable $stop 3 {vdd code ready en ivdd} [list $enable_vdd \
+        [steps 0 $code $stop 0.02] [steps 0 $ready $stop 0.02] $enable_en $amperes]
+}
+
+# Wakes at 250, 402 and 689 us settle in 80.51, 58.51 and 120.51 us, and the
+# swapped case exchanges the first and last wake and the two currents. Code 15
+# (excess 3) comes while a wake settles and code 13 (excess 1) after it.
+enable_case enable_wakes a b \
+    {60.5 12 150.5 0 300.5 9 305.5 15 306.5 10 400.5 0 460.5 12 552.5 0 739.5 12 800.5 13 801.5 12} \
+    {90.5 1 150.5 0 330.5 1 400.5 0 440.5 1 552.5 0 809.5 1}
+enable_case enable_swapped b a \
+    {60.5 12 150.5 0 270.5 12 280.5 13 281.5 12 400.5 0 460.5 12 552.5 0 720.5 9 725.5 15 726.5 10} \
+    {90.5 1 150.5 0 370.5 1 400.5 0 440.5 1 552.5 0 769.5 1}
+
+# the last wake never gets READY
+enable_case enable_unsettled a b \
+    {60.5 12 150.5 0 300.5 12 400.5 0 460.5 12 552.5 0 739.5 12} \
+    {90.5 1 150.5 0 330.5 1 400.5 0 440.5 1 552.5 0}
+
+# A power-up held high for 290 us, then wakes of 148 us and 50 us only. The
+# power-down of 50 us is too short for the current figure.
+write_waveforms enable_short_wake enable 650 3 {vdd code ready en ivdd} [list \
+    {0 0 10 1.82 650 1.82} \
+    [steps 0 {60.5 12 300.5 0 500.5 12 548.5 0} 650] \
+    [steps 0 {90.5 1 300.5 0 530.5 1 548.5 0} 650] \
+    [concat {0 0 10 1.82} [lrange [steps 1.82 {300 0 400 1.82 548 0 600 1.82} 650] 2 end]] \
+    {0 0 10 7e-6 300 7e-6 301 1e-8 400 1e-8 401 7e-6 650 7e-6}]
+write_waveforms enable_short_off enable 650 3 {vdd code ready en ivdd} [list \
+    {0 0 10 1.82 650 1.82} \
+    [steps 0 {60.5 12 300.5 0 400.5 12} 650] \
+    [steps 0 {90.5 1 300.5 0 430.5 1} 650] \
+    [concat {0 0 10 1.82} [lrange [steps 1.82 {300 0 350 1.82} 650] 2 end]] \
+    {0 0 10 7e-6 300 7e-6 301 1e-8 350 1e-8 351 7e-6 650 7e-6}]
+write_waveforms enable_no_current enable 650 3 {vdd code ready en} [list \
+    {0 0 10 1.82 650 1.82} \
+    [steps 0 {60.5 12 300.5 0 500.5 12} 650] \
+    [steps 0 {90.5 1 300.5 0 530.5 1} 650] \
+    [concat {0 0 10 1.82} [lrange [steps 1.82 {300 0 400 1.82} 650] 2 end]]]
+write_text enable_empty enable ""
+
+# alert, THR = 7, the supply down at 0.25 mV/us from 1.625 V at 210 us to
+# 1.585 V at 370 us and back up from 1.625 V at 380 us
+
+set alert_vdd {0 0 10 1.70 200 1.70 210 1.625 370 1.585 380 1.625 540 1.665 550 1.665}
+set alert_code [steps 0 {120.5 9 211.5 7 312.4 6 378.5 7 442.8 8} 550]
+proc alert_case {case alert ready} {
+    global alert_vdd alert_code
+    write_waveforms $case alert 550 1 {vdd code alert ready} \
+        [list $alert_vdd $alert_code [steps 0 $alert 550] [steps 0 $ready 550]]
+}
+
+# ALERT rises at 312.4 us (1.5994 V) and falls at 442.8 us (1.6407 V), after
+# a rise with READY low at power-up
+alert_case alert_sweep {5.5 1 125.5 0 312.4 1 442.8 0} {120.5 1}
+
+# The same edges among flicker and among edges with READY low, on both sides
+# of the minimum.
+alert_case alert_flicker \
+    {5.5 1 125.5 0 300.5 1 303.5 0 312.4 1 338.5 0 345.5 1 425.5 0 428.5 1 442.8 0 445.5 1 447.5 0} \
+    {120.5 1 340.5 0 355.5 1 420.5 0 432.5 1}
+
+alert_case alert_no_rise {5.5 1 442.8 0} {120.5 1}
+alert_case alert_no_fall {5.5 1 125.5 0 312.4 1} {120.5 1}
+alert_case alert_no_ready {5.5 1} {}
+write_waveforms alert_no_minimum alert 550 1 {vdd code alert ready} [list \
+    {0 0 10 1.5 550 1.7} [steps 0 {120.5 4} 550] [steps 0 {5.5 1 125.5 0} 550] [steps 0 {120.5 1} 550]]
+write_waveforms alert_no_column alert 550 1 {vdd code ready} \
+    [list $alert_vdd $alert_code [steps 0 {120.5 1} 550]]
+write_text alert_empty alert ""
+
 # tempco
 
 proc tempco_case {case temperatures taps} {

@@ -11,7 +11,8 @@ source [file join $root scripts measure.tcl]
 # reset at 147.2 us), 201 (after the reset at 201.2 us) and 225 (after the
 # dip between edges), so CODE is released by edges 52, 141, 196, 250 and
 # 274; the dip must hold it at 0 past edge 250. A thermometer change is
-# sampled at the next edge and reaches CODE one edge later.
+# sampled at the next edge and reaches CODE one edge later. The EN pulse
+# between edges 279 and 280 clears the hold-off as REFOK does.
 set checks {
     holdoff_edge_48 51.9 0
     holdoff_edge_49 52.9 15
@@ -39,8 +40,43 @@ set checks {
     dip_old_release 250.9 0
     dip_edge_48 273.9 0
     dip_edge_49 274.9 8
+    enable_before 279.9 8
+    enable_pulse_edge 280.9 0
 }
-set stop 276.0
+
+# READY rises with CODE at the 49th edge and falls with it. ALERT follows
+# the code at THR 5 (set below 5, cleared from 6), 15 from 84 us and 0 from
+# 282 us, and a reset clears both at once.
+set flag_checks {
+    ready_holdoff_edge_48 51.9 ready 0
+    ready_holdoff_edge_49 52.9 ready 1
+    ready_refok_first_edge 88.9 ready 0
+    ready_again_edge_48 140.9 ready 0
+    ready_again_edge_49 141.9 ready 1
+    ready_reset_falling_edge 145.3 ready 0
+    ready_release_edge_49 196.9 ready 1
+    ready_reset_low_phase 199.4 ready 0
+    ready_dip_edge_48 273.9 ready 0
+    ready_dip_edge_49 274.9 ready 1
+    ready_enable_before 279.9 ready 1
+    ready_enable_pulse_edge 280.9 ready 0
+    alert_holdoff 51.9 alert 1
+    alert_code_15 52.9 alert 0
+    alert_code_1 56.9 alert 1
+    alert_code_4 62.9 alert 1
+    alert_code_8 65.9 alert 0
+    alert_code_5_held_low 74.9 alert 0
+    alert_code_0 77.9 alert 1
+    alert_code_7 80.9 alert 0
+    alert_threshold_15 84.9 alert 1
+    alert_reset_falling_edge 145.3 alert 0
+    alert_reset_held 146.9 alert 0
+    alert_holdoff_after_reset 148.9 alert 1
+    alert_reset_low_phase 199.4 alert 0
+    alert_enable_pulse_edge 280.9 alert 1
+    alert_threshold_0 282.9 alert 0
+}
+set stop 284.0
 
 source [file join $root tests report.tcl]
 
@@ -90,6 +126,8 @@ if {[catch {
     set table [measure::read_table [file join $folder encoder.dat]]
     set time [measure::time_column $table]
     set code [measure::column $table code]
+    set alert [measure::column $table alert]
+    set ready [measure::column $table ready]
 } message]} {
     report cosim_run $message
     file delete -force $folder
@@ -115,13 +153,27 @@ foreach {name microseconds allowed} $checks {
     report cosim_$name $why
 }
 
+foreach {name microseconds signal want} $flag_checks {
+    set value [code_at $time [set $signal] $microseconds]
+    set why ""
+    if {abs($value - $want) > 0.01} {
+        set why "$signal [format %.3f $value] at $microseconds us, expected $want"
+    }
+    report cosim_$name $why
+}
+
 # An input that meets the clock edge must still give a whole code, because
 # the bridges have no undefined band. X would show as a half step.
 set why ""
 for {set n 0} {$n + 0.9 < $stop} {incr n} {
-    set value [code_at $time $code [expr {$n + 0.9}]]
-    if {abs($value - round($value)) > 0.01} {
-        set why "code [format %.3f $value] after clock edge $n"
+    foreach signal {code alert ready} {
+        set value [code_at $time [set $signal] [expr {$n + 0.9}]]
+        if {abs($value - round($value)) > 0.01} {
+            set why "$signal [format %.3f $value] after clock edge $n"
+            break
+        }
+    }
+    if {$why ne ""} {
         break
     }
 }

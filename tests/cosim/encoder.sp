@@ -35,12 +35,14 @@ vtherm13 therm13 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u
 vtherm14 therm14 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
 vtherm15 therm15 0 pwl(0 1.8 55u 1.8 55.005u 0 67u 0 67.005u 1.8 70u 1.8 70.005u 0)
 
-* enable high and the alert threshold at 0
-ven en 0 1.8
-vthr0 thr0 0 0
-vthr1 thr1 0 0
-vthr2 thr2 0 0
-vthr3 thr3 0 0
+* enable high but for a pulse between the edges at 279.5 us and 280.5 us
+ven en 0 pwl(0 1.8 280.1u 1.8 280.105u 0 280.3u 0 280.305u 1.8)
+
+* alert threshold 5, then 15 from 84 us and 0 from 282 us
+vthr0 thr0 0 pwl(0 1.8 282u 1.8 282.005u 0)
+vthr1 thr1 0 pwl(0 0 84u 0 84.005u 1.8 282u 1.8 282.005u 0)
+vthr2 thr2 0 pwl(0 1.8 282u 1.8 282.005u 0)
+vthr3 thr3 0 pwl(0 0 84u 0 84.005u 1.8 282u 1.8 282.005u 0)
 
 xlogic vdd clk rst_n en refok
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
@@ -49,11 +51,13 @@ xlogic vdd clk rst_n en refok
 
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(code3)
-tran 10n 276u
+save v(code0) v(code1) v(code2) v(code3) v(alert) v(ready)
+tran 10n 284u
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
+let alert = v(alert)
+let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata encoder.dat code
+wrdata encoder.dat code alert ready
 .endc
 .end

@@ -52,17 +52,32 @@ if {![catch {require_checks $counts checks [dict get $minimum_checks checks]} me
     report logic_few_checks [expr {[string match "*below the floor*" $message] ? "" : $message}]
 }
 
-# the runner itself: a missing parameter file and a model that stops with
-# an error must both end in one error line, with no figure
-proc runner {name parameters cause} {
+# the runner itself: a missing parameter file, a model that stops with an
+# error and a fit that fails must each end in one error line, with no figure
+proc runner {name arguments cause {environment {}}} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lands_logic_[pid]]
-    set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    file mkdir $folder
+    set names {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}
+    set saved {}
+    foreach variable $names {
+        if {[info exists ::env($variable)]} {
+            dict set saved $variable $::env($variable)
+            unset ::env($variable)
+        }
+    }
     set ::env(SIGNOFF_DIR) $folder
-    set status [catch {exec timeout 120 [info nameofexecutable] scripts/logic.tcl $parameters 2>@1} output]
-    if {$saved eq ""} {
-        unset ::env(SIGNOFF_DIR)
-    } else {
-        set ::env(SIGNOFF_DIR) $saved
+    foreach {variable value} $environment {
+        set ::env($variable) [string map [list @ $folder] $value]
+        if {[string match *.spice $::env($variable)]} {
+            close [open $::env($variable) w]
+        }
+    }
+    set status [catch {exec timeout 120 [info nameofexecutable] scripts/logic.tcl {*}$arguments 2>@1} output]
+    foreach variable $names {
+        unset -nocomplain ::env($variable)
+    }
+    dict for {variable value} $saved {
+        set ::env($variable) $value
     }
     file delete -force $folder
     regsub {\n?child process exited abnormally$} $output {} output
@@ -79,5 +94,10 @@ proc runner {name parameters cause} {
 
 runner logic_no_parameters tests/cases/logic_no_parameters/model.txt "cannot read the parameter file"
 runner logic_crash tests/cases/logic_crash/model.txt "vvp failed"
+runner logic_fit_outside_signoff {} "model fit failed: SIGNOFF_HEADER is not set"
+
+# empty header and netlist, so ngspice meets a deck without its cells
+runner logic_fit_fails {} "model fit failed: ngspice" \
+    {SIGNOFF_HEADER @/header.spice SIGNOFF_NETLIST @/cells.spice SIGNOFF_CORNER tt}
 
 finish

@@ -15,12 +15,14 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
        │                                                  │
    lands_div ── DIV ──┐                               lands_ref ── TAP1..TAP15, REFOK
        │              ├── lands_mux ── SENSE ──┐          │   └── IBIAS ── lands_bias ── NBIAS, PBIAS
-       │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK
+       │ ATEST ───────┘    │    └── TAP15 ── ATEST        │   └── lands_startup ── KICK, PG switch
        │     TM, REFOUT ───┘                   │          │
        │                    15 x lands_cmp (SENSE against TAPk) ── THERM[15:1]
        └── DIVLOW ───────── lands_cmp (TAP1 against DIVLOW) ── SUPPLYLOW ── lands_ref
                                                │
-        CLK, RST_N, REFOK ── lands_encoder (sampling flops, hold-off, ones count, register) ── CODE[3:0]
+   EN ── lands_div, lands_startup, lands_bias, every lands_cmp, lands_encoder
+                                               │
+   CLK, RST_N, EN, REFOK, THR[3:0] ── lands_encoder (sampling flop, hold-off, ones count, alert, register) ── CODE[3:0], ALERT, READY
 ```
 
 ## Results
@@ -99,10 +101,14 @@ thresholds lie within 10.8 mV of nominal at every corner
 | VSS | ground | Ground and substrate |
 | CLK | input | 1 MHz conversion clock |
 | RST_N | input | Asynchronous active-low reset of the encoder |
+| EN | input | Enable, active high. Low powers the analog part down and acts on the encoder as REFOK low |
+| THR[3:0] | input | Alert threshold code, sampled on CLK. 0 disables ALERT |
 | TM | input | Test mode, the comparators sense ATEST in place of the divider |
 | REFOUT | input | With TM high, tap 15 is driven onto ATEST and the comparators sense the divider |
 | ATEST | analog | Test pad, forced or read by the tester, isolated by clamped T switches in normal mode |
 | CODE[3:0] | output | Number of thresholds below VDD, registered on CLK, 0 while the reference is not ready |
+| ALERT | output | High while the code is below THR, with one code of hysteresis (none at THR = 15), registered with CODE |
+| READY | output | Reference ready and hold-off ended, registered with CODE. CODE and ALERT read the supply only while it is high |
 
 RST_N is assumed to come from the always-on domain's power-on reset, which
 holds it low while VDD is below 1.0 V. Above that, REFOK and the hold-off
@@ -119,6 +125,29 @@ The code stays 0 until the sampled REFOK has been high for 48 cycles,
 which outlasts the reference's settling after power-up and sags. With CLK
 stopped the code holds, and it is valid from the second edge after CLK
 restarts.
+
+With EN low the mirror gate line is pulled to VDD, the start-up pull-ups
+are cut and KICK is held low, NBIAS and PBIAS go to their rails, and the
+divider is cut from VDD by a series switch. Each comparator's DRIVE node is
+pulled to VSS, so its output inverter holds OUT high with nothing to fight.
+SUPPLYLOW is then high too, and inside lands_ref it clamps the regulation
+window's output (MSL), so the REFOK gate cannot drift through its threshold
+while the core is off. The encoder treats EN low as REFOK low, so the hold-off is
+cleared at once and the code is 0 from the next clock edge. After EN rises
+the core starts again from zero current and READY returns once REFOK has
+been high for the hold-off.
+
+ALERT is registered on the same edge as CODE. It rises at the edge where
+the new code is below THR and falls at the edge where the new code is
+THR + 1 or more, which gives one code (40 mV) of hysteresis. THR = 0 holds
+ALERT low. At THR = 15 there is no code above the threshold, so ALERT falls
+at code 15 and has no hysteresis: with VDD near 1.92 V it follows the code
+as it alternates between 14 and 15. READY is the encoder's ready (REFOK and
+EN sampled high and the hold-off ended). While it is low, CODE is 0 and
+ALERT is high for any THR above 0, so neither says anything about the
+supply.
+After reset CODE, ALERT and READY are 0.
+
 ## Blocks
 
 | Cell | Entry | Contents |
@@ -160,6 +189,7 @@ named above it takes 1391 um2 of standard cells (123 cells, 26 flops),
 with 495.2 ns of setup slack and 0.214 ns of hold slack at the worst of
 ss_n40C_1v28 and ff_n40C_1v95 under a 5 % derate, and no route violation.
 The other analog blocks are not drawn.
+
 ## Running
 
 The kit is read from `$PDK_ROOT/sky130A`. The tools used are ngspice 45 with
@@ -202,8 +232,9 @@ target wrote it:
 | `make datasheet` | The plots of doc/datasheet.rst, from bench runs outside CI |
 | `make schematics` | The schematic figures of the comparator and the reference core |
 
-The logic has its own targets: `make logic` runs the self-checking
-testbench around the model and the encoder's reset test in Icarus, and
+The logic has its own targets: `make logic` fits the model at tt from
+the transistor netlists, then runs the self-checking testbench around it
+and the encoder's reset test in Icarus, and
 `make flow` takes the encoder through the kit's OpenROAD flow on sky130hd
 and times it at ss_n40C_1v28 and ff_n40C_1v95. Both are command benches of
 signoff/lands.toml too.

@@ -31,6 +31,16 @@ The excess-code figure is the largest value, over every sample of the run, of th
 | startup_band | startup | Tap 15 at 1.56 % and then 0.70 % from its final value, against the 1 % band |
 | startup_overshoot, startup_held | startup | A supply that reaches its plateau from above, and a core in regulation through a ramp from 1.5 V |
 
+## Power-down and alert
+
+The enable tables follow the bench's EN sequence at 1.82 V, where the ideal code is 12. EN is high where it is above half the supply and the supply is at least 1 V. `off_current_na` is the time-weighted mean supply current over the last 50 us of each EN low period of 60 us or more, and `settle_us` runs from each EN rise followed by 150 us high (0.5 us allowed for the edges) to the first sample after which the code stays within two codes of ideal with READY high. A rise from a supply below 1 V is a power-up, not a wake. The alert tables are split at the lowest VDD with READY high. `fall_v` is VDD at the last rise of ALERT before it and `rise_v` at the first fall after it, each with READY high on both samples of the edge.
+
+| Folders | Bench | Content |
+| --- | --- | --- |
+| enable_wakes, enable_swapped | enable | Two 100 us power-downs with 19.503 nA and 21.36 nA over their last 50 us (21 nA as a plain mean of the samples), wakes settling in 80.51, 58.51 and 120.51 us, and code 15 (excess 3) while a wake settles, each in both orders |
+| alert_sweep | alert | ALERT rising at 1.5994 V on a 0.25 mV/us fall and falling at 1.6407 V on the way up, after a rise with READY low at power-up |
+| alert_flicker | alert | The same edges among flicker and among edges with READY low, on both sides of the minimum |
+
 ## Reference and loop
 
 The drop-out figures are read from the highest VDD of the sweep downwards, whatever the row order. `vdd_1pct_v` is the VDD at which tap 15 first falls 1 % below its value at the top, and `refok_margin_mv` is the VDD at which REFOK falls below VDD/2 minus the VDD at which tap 15 is 2 % low, both interpolated. A tap outside 0.640 V ± 64 mV at the top gives nan for both.
@@ -80,6 +90,11 @@ For these cases post.tcl must print one `error:` line naming the cause and exit 
 | error_no_sweep, error_falling_sweep, error_no_ramp, dropout_no_sweep, tempco_no_sweep, tempco_no_temperature | A sweep that does not rise and fall, a supply without a ramp or sweep, and a temperature sweep that is missing or constant |
 | sag_none | A supply that never falls below 1.36 V after reaching it |
 | line_short, line_resistor_outside | A sweep that stops short of 1.98 V, by more than the 1 mV allowance in the second case |
+| enable_unsettled | A wake whose READY never rises within its high period |
+| enable_short_wake, enable_short_off | Wakes followed by only 148 us and 50 us high after a power-up held high for 290 us, and a power-down of only 50 us |
+| enable_no_current, enable_empty | No supply current column, and an empty table |
+| alert_no_rise, alert_no_fall, alert_no_ready | ALERT that never rises with READY high before the minimum, never falls after it, and READY that never rises |
+| alert_no_minimum, alert_no_column, alert_empty | A supply that only rises while READY is high, no ALERT column, and an empty table |
 
 ## Regenerating
 
