@@ -1,8 +1,11 @@
 LANDS threshold spread: analog chain swept up and down at 5 mV/us
 .include $ROOT/spice/lands_analog.spice
 
-* up and down at the same rate, so the comparator delay cancels in the mean
-vsupply supply 0 pwl(0 0 10u 1.3 100u 1.3 236u 1.98 372u 1.3)
+* up and down at the same rate, so the comparator delay cancels in the mean.
+* The sweep runs 40 mV past each end of the supply range, because a sample's
+* transition 15 can lie above 1.96 V and the comparator delay then carries
+* its upward trip past a 1.98 V peak.
+vsupply supply 0 pwl(0 0 10u 1.26 100u 1.26 252u 2.02 404u 1.26)
 rsupply supply vdd 10
 rtm tm 0 10k
 rrefout refout 0 10k
@@ -32,7 +35,7 @@ cload15 therm15 0 7f
 set num_threads=1
 save v(vdd) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 + v(therm8) v(therm9) v(therm10) v(therm11) v(therm12) v(therm13) v(therm14) v(therm15)
-tran 0.1u 372u 100u
+tran 0.1u 404u 100u
 let vdd = v(vdd)
 let therm1 = v(therm1)
 let therm2 = v(therm2)

@@ -23,7 +23,7 @@ xana vdd 0 en tm refout atest refok
 .control
 set num_threads=1
 save v(vdd) v(xana.xcore.tap15) v(refok)
-tran 0.2u 2400u
+tran 1u 2400u
 let tap15 = v(xana.xcore.tap15)
 let vdd = v(vdd)
 let refok = v(refok)

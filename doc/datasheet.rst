@@ -281,6 +281,16 @@ Timing
        The first edge after restart loads the sample taken before the
        stop, or 0 if REFOK fell while CLK was stopped. The code is valid
        from the second edge after restart.
+   * - EN falls
+     - CODE is 0 and READY low from the first rising CLK edge after EN
+       falls. With CLK stopped, CODE, ALERT and READY hold their values.
+   * - EN rises
+     - The core starts again from zero current. READY rises with the first
+       valid code, at most @WAKE@ us after EN rises (wake row, @WAKE_AT@).
+   * - READY
+     - Registered with CODE and ALERT. It is high exactly when REFOK and EN
+       were sampled high and the 48-cycle hold-off has ended, so CODE and
+       ALERT read the supply only while it is high.
 
 The 48-cycle hold-off outlasts the reference's settling after REFOK rises,
 because at power-up the comparators are not yet biased and read "above",
@@ -289,6 +299,72 @@ and the reference overshoots before it settles.
 .. figure:: plots/powerup.png
 
    Power-up at tt, from the ramp bench: VDD, REFOK and CODE.
+
+Power-down
+----------
+
+EN low powers the analog part down. The mirror gate line is pulled to VDD
+by a standard-threshold pfet (0.42/4) whose off current at ff, 1.98 V,
+70 C moves tap 15 by @GATE_SHIFT@ (doc/records/gate_switch.txt, ``make
+records``, schematic). The start-up pull-ups are cut and KICK is held low
+by its own nfet. NBIAS and PBIAS go to their rails, and each comparator's
+DRIVE node is pulled to VSS, so that its output inverter holds OUT high
+with nothing to fight. SUPPLYLOW is then high, and inside lands_ref it
+clamps the regulation window's output, so the REFOK gate cannot drift
+through its threshold while the core is off. The divider is cut from VDD
+by a series pfet (40/0.5 in four fingers), sized well under the 0.8 kohm
+that would move threshold 15 by 1 mV. The transfer rows include its
+effect.
+
+The encoder treats EN low as REFOK low: the hold-off is cleared without a
+clock, CODE is 0 and READY low from the next edge. After EN rises the core
+starts from zero current through the start-up cell, as at power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+@POWERDOWN_ROWS@
+
+The enable bench (benches/enable.sp) powers the whole circuit up with EN
+high, takes EN low for 100 us, then low again 5 us into a wake-up for
+100 us more, and gives two 2 us low pulses. Off current is the mean
+supply current over the last 50 us of each 100 us low period. Wake-up
+time runs from each EN rise followed by at least 150 us high until the
+code stays within two codes of ideal with READY high.
+
+A power controller can duty-cycle EN. With EN high for the wake-up and ten
+conversions in each period, the mean supply current falls with the period
+as shown below. The curves are computed by scripts/duty.tcl from the first
+wake-up and the first power-down of enable bench runs at tt (``make
+datasheet``): the charge drawn while waking, the converting current and
+the off current.
+
+.. figure:: plots/duty.png
+
+   Mean supply current against the enable period at tt, 27 C, from the
+   enable bench (lands_ref extracted, the other blocks schematic).
+
+@DUTY_TEXT@
+
+Alert
+-----
+
+ALERT compares the registered code with THR[3:0], which is sampled on CLK
+like THERM. It rises at the edge where the new code is below THR and falls
+at the edge where the new code is THR + 1 or more, so it has one code
+(40 mV) of hysteresis. THR = 0 holds ALERT low. At THR = 15 no code lies
+above the threshold, so ALERT falls at code 15 and has no hysteresis. With
+VDD near 1.92 V the code alternates between 14 and 15 (about 1.5 mV rms of
+threshold noise) and ALERT follows it. While READY is low the code is 0,
+so ALERT is high for any THR above 0 and must be ignored.
+
+@ALERT_TEXT@
 
 Test mode
 ---------
@@ -309,10 +385,7 @@ its nominal, fails the part.
 Supply current
 --------------
 
-The analog blocks draw 6.92 uA at tt, 1.82 V and 27 C while converting
-(current row), against 8 uA. The reference core and its mirrors take about
-3.4 uA, the divider 1 uA, the sixteen comparators 100 nA each with
-their bias, and the start-up cell's pull-up about 0.3 uA.
+@CURRENT_TEXT@
 
 .. figure:: plots/current.png
 

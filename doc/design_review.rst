@@ -371,8 +371,11 @@ schematics, layout script, benches and scripts.
        while the core ran, and the kick's release level moved with supply
        and corner.
      - moderate
-     - The pull-up is switched off once the core conducts, and the kick
-       still acts at DC.
+     - A weak pull-up gated by tap 15 starts a dead core at DC and latches
+       the strong pull-up on through a skewed inverter on KICK. Once the
+       core runs, only the weak pull-up conducts. The review asked for at
+       most 20 nA. The project's row holds 50 nA, and the cell draws
+       @STARTUP_NA@ nA.
      - The startup_idle row (``startup_na`` of the current bench), with
        the startup, startup_mismatch, ramp, sag, brownout and dropout rows
        and dropout_false at sf, 0 C in the crossings.
@@ -422,8 +425,11 @@ they were drawn.
        output pfet, and a floating DRIVE node draws crossover current in
        the output inverter.
      - serious
-     - DRIVE is pulled to VDD by a small pfet gated by EN, so the output
-       nfet holds OUT low with nothing to fight.
+     - The review proposed DRIVE pulled to VDD, holding OUT low. DRIVE is
+       instead pulled to VSS by a small nfet gated by the cell's own ENB,
+       so the output pfet holds OUT high with nothing to fight. SUPPLYLOW
+       is then high, which lands_ref uses to clamp its regulation window's
+       output while the core is off (doc/failures.rst).
      - The off_current row.
    * - M3
      - At ff, 1.98 V, 70 C, 1 nA into the mirror gate line moves threshold

@@ -278,3 +278,64 @@ was not found. The fit script started ngspice with the caller's stdin, so
 ngspice and the encoder image under d_cosim now get /dev/null as stdin,
 which rules out a wait on input; a repeat would still fail the model row
 by its time-out.
+
+REFOK gate drawing current after a short enable
+-----------------------------------------------
+
+With EN taken low 5 us into a start-up, the window's output OKHIGH was
+left undriven and drifted through mid-supply over hundreds of
+microseconds, so the REFOK gate drew up to 5.9 uA by the end of a 100 us
+power-down (enable bench, tt, 1.82 V). The comparators now hold OUT high
+in power-down, so SUPPLYLOW is high, and a 0.42/1 nfet in lands_ref (MSL)
+clamps OKLOW from SUPPLYLOW. The core's layout script places MSL beside
+the window's small devices. It first sat 1 um further left, where its
+drain line broke the metal-2 spacing to MDLD's drain line although the
+script's own clearance check passed it by 5 nm, so it was moved.
+
+Weak start-up pull-up unable to kick at low supply
+--------------------------------------------------
+
+The always-on 290 nA pull-up of the start-up cell was replaced by a weak
+pull-up gated by tap 15 that latches the strong one on through an
+inverter on KICK. With high-threshold devices in the weak pull-up the core
+was no longer kicked below about 0.8 V, and REFOK read high at ss_cold
+from 0.78 V to 0.80 V (dropout bench, six false points). Low-threshold
+devices cleared ss_cold, but at sf, 0 C the kicker's release device still
+outran the weak pull-up near 0.88 V, with tap 15 at 0.19 V, and REFOK read
+high at three points (dropout bench, crossings configuration). The
+inverter on KICK is now skewed (pfet 0.42/4, nfet 2/0.5), so the weak
+pull-up need only lift KICK a little before the strong one latches on,
+which gave no false point at sf, 0 C. A narrower release device (2/1 in
+place of 4/1) alone left two.
+
+Simulator limits on long pfets at ss
+------------------------------------
+
+Standard-threshold pfets of L = 20 um and high-threshold pfets of L of
+8 um or more stopped the simulation at ss with "Pclm not positive". The
+power-down devices use L of at most 15 um (standard threshold) and 6 um
+(high threshold).
+
+Reset test left on the old ports
+--------------------------------
+
+The encoder's reset test still connected only the old ports, so EN and THR
+floated and ALERT and READY were never checked. It now drives EN and THR
+and counts ALERT and READY among the outputs that must be known after
+reset.
+
+Logic bench on a stale model
+----------------------------
+
+The logic bench judged the committed parameter file of the model fitted at
+tt, and while the leaves gained their power-down devices the fitted REFOK
+delay moved from 36.1 us to 29.2 us. The bench now fits the model in its
+own run folder through the model bench's procedures, and fails when the
+fit fails.
+
+CPU time of CI read as zero
+---------------------------
+
+The CI script first printed its CPU time with ``times`` in a pipeline,
+where the shell runs it in a subshell whose own times are zero. It now
+writes ``times`` to a file from the script's own shell and reads that.

@@ -152,14 +152,14 @@ After reset CODE, ALERT and READY are 0.
 
 | Cell | Entry | Contents |
 |---|---|---|
-| lands_ref | xschem, drawn in Magic | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 200 nA bias copy, regulation window and the REFOK gate |
-| lands_startup | xschem | Kicks the mirror gate line low until tap 15 rises |
-| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 200 nA copy, 100 nA a branch |
-| lands_div | xschem | Three equal res_high_po legs of 0.6 Mohm, 1 uA at 1.82 V, with DIVLOW at 35 of 90 segments |
+| lands_ref | xschem, drawn in Magic | pnp_05v5 pair 1:24, R1 of 13 units, two R2 of 95 units tapped at 75, subthreshold nfet_01v8_lvt error amplifier, pfet_01v8_lvt mirrors, 48-unit Rref with TAP1 to TAP15, 200 nA bias copy, regulation window with its power-down clamp (MSL) and the REFOK gate |
+| lands_startup | xschem | Kicks the mirror gate line low until tap 15 rises, through a weak pull-up gated by tap 15 that latches a strong one on. In power-down it holds the gate line at VDD and KICK low |
+| lands_bias | xschem | NBIAS and PBIAS for the comparators from the 200 nA copy, 100 nA a branch, clamped to their rails in power-down |
+| lands_div | xschem | Three equal res_high_po legs of 0.6 Mohm, 1 uA at 1.82 V, with DIVLOW at 35 of 90 segments, cut from VDD by a series pfet in power-down |
 | lands_mux | xschem | Transmission gates with their own gates and inverters for TM and REFOUT, ATEST behind T switches clamped to VSS in normal mode |
-| lands_cmp | xschem | Five-transistor OTA with a subthreshold nfet_01v8_lvt pair, two current-starved stages tripping from the VDD side, output inverter |
+| lands_cmp | xschem | Five-transistor OTA with a subthreshold nfet_01v8_lvt pair, two current-starved stages tripping from the VDD side, output inverter, OUT held high in power-down |
 | lands_analog | SPICE | Analog top with fifteen threshold comparators, the supply comparator for REFOK and estimated wire loads between the blocks |
-| lands_encoder | SystemVerilog | One sampling flop an input, hold-off counter, ones count, registered code |
+| lands_encoder | SystemVerilog | One sampling flop an input, hold-off counter, ones count, alert with hysteresis, registered CODE, ALERT and READY |
 
 The leaf cells are drawn in xschem with wires, the resistor strings, the
 pnp pair and the series stacks as bus instances. Every resistor is res_high_po_0p69, one unit 0.69 um by 27.2 um (the
