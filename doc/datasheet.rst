@@ -224,7 +224,7 @@ resistance and capacitance) and ff_hot (1.98 V, 70 C, low resistance and
 capacitance), and over the supply and temperature points of each row.
 Typical is the value at tt of largest magnitude. The table is generated
 by ``make characteristics`` from the sign-off run of the ``.ci/run`` of
-commit 086f993 on a clean clone. In every run lands_ref is the extracted
+commit 8e237b8 on a clean clone. In every run lands_ref is the extracted
 layout (capacitance only) and every other block is its schematic.
 Transition errors are referred to VDD.
 
@@ -286,7 +286,7 @@ Timing
        falls. With CLK stopped, CODE, ALERT and READY hold their values.
    * - EN rises
      - The core starts again from zero current. READY rises with the first
-       valid code, at most @WAKE@ us after EN rises (wake row, @WAKE_AT@).
+       valid code, at most 86.5 us after EN rises (wake row, ff_hot, 1.3 V).
    * - READY
      - Registered with CODE and ALERT. It is high exactly when REFOK and EN
        were sampled high and the 48-cycle hold-off has ended, so CODE and
@@ -305,7 +305,7 @@ Power-down
 
 EN low powers the analog part down. The mirror gate line is pulled to VDD
 by a standard-threshold pfet (0.42/4) whose off current at ff, 1.98 V,
-70 C moves tap 15 by @GATE_SHIFT@ (doc/records/gate_switch.txt, ``make
+70 C draws 0.07 pA and moves tap 15 by 0.0003 mV (doc/records/gate_switch.txt, ``make
 records``, schematic). The start-up pull-ups are cut and KICK is held low
 by its own nfet. NBIAS and PBIAS go to their rails, and each comparator's
 DRIVE node is pulled to VSS, so that its output inverter holds OUT high
@@ -329,9 +329,28 @@ starts from zero current through the start-up cell, as at power-up.
      - Typ
      - Max
      - Unit
-@POWERDOWN_ROWS@
+   * - Supply current, EN low
+     - 0.15
+     - 6.35
+     - 34.99
+     - nA
+   * - Wake-up, EN rise to settled code with READY
+     - 60.5
+     - 82.5
+     - 86.5
+     - us
+   * - Start-up after an EN rise, 30 mismatch samples at tt
+     - 64.1
+     -
+     - 70.2
+     - us
 
-The enable bench (benches/enable.sp) powers the whole circuit up with EN
+The first two rows come from the enable bench in the ``.ci/run`` of commit 8e237b8 on a clean clone, at tt,
+ss_cold and ff_hot and at 1.3 V and 1.98 V (lands_ref extracted, the
+other blocks schematic). The row off_current holds the figure at tt,
+1.82 V, 27 C to 20 nA. At ff_hot, 1.98 V the off current is 35 nA and at
+1.3 V under 1 nA at every corner. The start-up row is the record
+doc/records/enable_startup.txt (``make records``). The enable bench (benches/enable.sp) powers the whole circuit up with EN
 high, takes EN low for 100 us, then low again 5 us into a wake-up for
 100 us more, and gives two 2 us low pulses. Off current is the mean
 supply current over the last 50 us of each 100 us low period. Wake-up
@@ -350,7 +369,11 @@ the off current.
    Mean supply current against the enable period at tt, 27 C, from the
    enable bench (lands_ref extracted, the other blocks schematic).
 
-@DUTY_TEXT@
+At tt, 1.82 V a wake-up takes 74.5 us and draws 595 pC, the macro draws
+6.67 uA while converting and 6.3 nA while off (scripts/duty.tcl on the
+enable run at tt of the ``.ci/run`` named above). Enabled for the wake-up
+and ten conversions once a millisecond, it draws 0.67 uA on average, and
+once every 100 ms 12.9 nA, against 6.66 uA always on.
 
 Alert
 -----
@@ -364,7 +387,11 @@ VDD near 1.92 V the code alternates between 14 and 15 (about 1.5 mV rms of
 threshold noise) and ALERT follows it. While READY is low the code is 0,
 so ALERT is high for any THR above 0 and must be ignored.
 
-@ALERT_TEXT@
+The alert bench (benches/alert.sp) sweeps VDD at 0.25 mV/us through
+thresholds 7 and 8 with THR = 7 at tt. In the ``.ci/run`` of commit 8e237b8 on a clean clone ALERT rose at
+1.6021 V on the way down and fell at 1.6453 V on the way up, 43.3 mV of
+hysteresis against the row's 30 mV to 50 mV (lands_ref extracted, the
+other blocks schematic).
 
 Test mode
 ---------
@@ -385,7 +412,11 @@ its nominal, fails the part.
 Supply current
 --------------
 
-@CURRENT_TEXT@
+The analog blocks draw 6.66 uA at tt, 1.82 V and 27 C while converting
+(current row, the ``.ci/run`` of commit 8e237b8 on a clean clone), against 8 uA. The reference core and its
+mirrors take about 3.4 uA, the divider 1 uA, and the sixteen comparators
+100 nA each with their bias. Once the core runs, the start-up cell draws
+32.4 nA through its weak pull-up (startup_idle row, at most 50 nA).
 
 .. figure:: plots/current.png
 
@@ -406,13 +437,16 @@ Reference
 Logic
 -----
 
-lands_encoder samples THERM[15:1] and REFOK with one flop each, counts the
-ones of the sampled thermometer (which absorbs any bubble) and registers
-the count. Through the kit's OpenROAD flow on sky130hd (``make flow``) it
-takes 1391 um2 of standard cells (123 cells, 26 of them flops). At the
-1 MHz clock with a 5 % derate the setup slack is 495.2 ns at
-ss_n40C_1v28 and 499.4 ns at ff_n40C_1v95, the hold slack 2.78 ns and
-0.214 ns, and the routed block has no detailed-route violation and no
+lands_encoder samples THERM[15:1], REFOK and EN with one flop each,
+counts the ones of the sampled thermometer (which absorbs any bubble),
+compares the count with THR and registers CODE, ALERT and READY. EN is
+asynchronous like REFOK and clears the hold-off without a clock. THR is
+sampled on CLK and timed like THERM. Through the kit's OpenROAD flow on
+sky130hd (``make flow``) it takes 1612.8 um2 of placed standard cells
+(109 cells from synthesis, 28 of them flops). At the 1 MHz clock with a
+5 % derate the setup slack is 484.2 ns at ss_n40C_1v28 and 498.8 ns at
+ff_n40C_1v95, the hold slack 2.577 ns and 0.191 ns, and the routed block
+has no detailed-route violation and no
 unrouted net. The slow library lies below the macro's 1.3 V and 0 C. The
 fast one is the fastest in the kit, because no sky130hd library reaches
 1.98 V and at high supply the cold library is the faster, and the derate
@@ -441,7 +475,9 @@ the sense node exceeds tap k plus its offset after a fixed delay, tap k is
 a straight line in VDD about the supply at which it was fitted, the core
 current falls linearly below drop-out, and REFOK rises a fitted delay
 after VDD passes its trip. Until REFOK rises the comparators read
-"above", as unbiased ones do. Module lands wraps it with
+"above", as unbiased ones do. With EN low the comparators read "above"
+and REFOK is low, the sense node falls to 0, and after EN rises REFOK
+waits its full fitted delay again. Supply current is not modelled. Module lands wraps it with
 rtl/lands_encoder.sv, so that the model's code comes from the RTL that
 goes through the flow. Its parameters for one corner are read from a file
 given as ``+parameters=FILE``. The fitted files for tt, ss_cold and ff_hot
@@ -450,11 +486,13 @@ are in doc/records (``make model CORNER=...``).
 Not yet met
 -----------
 
-Every row of the specification is met in the sign-off run named under
-Electrical characteristics. The tempco stretch goal is met with only
-0.9 ppm/C to spare (59.1 ppm/C at ff_hot, 1.98 V). Only the reference core
-is drawn. The divider, mux, comparators, bias and start-up cells, the
-encoder's placed block and the macro's top level have no layout yet, so
-their wiring is estimated. The skewed corners sf and fs are covered by
-crossing runs outside sign-off (doc/records/crossings.txt), not by the
-sign-off run.
+Every row of the specification and every row of the project is met in the
+sign-off run named under Electrical characteristics. The tempco stretch
+goal is met with only 0.9 ppm/C to spare (59.1 ppm/C at ff_hot, 1.98 V).
+Only the reference core is drawn. The divider, mux, comparators, bias and
+start-up cells, the encoder's placed block and the macro's top level have
+no layout yet, so their wiring is estimated. The skewed corners sf and fs
+are covered by crossing runs outside sign-off (doc/records/crossings.txt),
+not by the sign-off run. The power-down current at ff_hot, 1.98 V (35 nA)
+is printed but not held to a limit, as the off_current row holds the
+typical corner only.

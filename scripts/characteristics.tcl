@@ -36,6 +36,11 @@ set rows {
     atest             "ATEST minus tap 15"                     "TM and REFOUT high, 1 Gohm"
     tester            "Transition error by the test procedure" "ATEST ramp, times 3"
     cmp_tail          "Comparator tail headroom"               "tap 1, 1.36 V"
+    startup_idle      "Start-up cell current, core running"    "tt, 1.82 V"
+    off_current       "Supply current, EN low"                 "last 50 us of 100 us low"
+    wake              "Wake-up after EN rises"                 "1.3 V and 1.98 V"
+    excess_enable     "Codes above ideal, EN cycled"           "every instant"
+    alert_hysteresis  "ALERT hysteresis"                       "tt, THR = 7"
 }
 
 set channel [open $values r]

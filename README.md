@@ -27,71 +27,86 @@ Vbe and its error amplifier senses taps at about 0.8 of each R2.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit 086f993 ("Model
-bench: ngspice started with stdin closed, after a CI run in which its
-whole-circuit run stalled until the time-out") on a clean clone (the runs
-of commits 16cc852 and 62c3cd9 gave the same table), with `signoff run
-signoff/lands.toml` at tt (1.82 V, 27 C), ss_cold (1.3 V, 0 C, high
-resistance) and ff_hot (1.98 V, 70 C, low resistance) and the rows' own
-supply and temperature points. In that configuration lands_ref is the
-extracted layout (capacitance only) and every other block is its
-schematic. The verdict is SIGNOFF PASS, with all 39 rows met and the three
-planted faults caught. `signoff run signoff/lands_ref.toml` (the drawn
-core alone) gave SIGNOFF PASS in the same run. The full table with least,
-typical and greatest values is in the datasheet (doc/datasheet.rst).
+Every figure below was made by the `.ci/run` of commit 8e237b8 on a clean
+clone with an empty HOME, with `signoff run signoff/lands.toml` at tt
+(1.82 V, 27 C), ss_cold (1.3 V, 0 C, high resistance) and ff_hot (1.98 V,
+70 C, low resistance) and the rows' own supply and temperature points. In
+that configuration lands_ref is the extracted layout (capacitance only)
+and every other block is its schematic. The verdict is SIGNOFF PASS, with
+all 44 rows met and the five planted faults of signoff/lands.toml caught.
+`signoff run signoff/lands_ref.toml` (the drawn core alone) gave SIGNOFF
+PASS in the same run. The run took 31 minutes on 8 cores and printed
+192.7 CPU-minutes, over the 180 that CI is held to (see Open items). The
+full table with least, typical and greatest values is in the datasheet
+(doc/datasheet.rst).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | transfer_typ, each transition minus nominal | within 20 mV | 4.93 mV | tt | met |
 | transfer_corners | within 70 mV | 11.44 mV | ss_cold, 70 C | met |
-| ramp, settling after a 10 us ramp | 150 us | 91.5 us | ff_hot, 1.98 V | met |
-| excess_ramp, code above the ideal code of the last 4 us | 2 codes | 0 | every corner | met |
-| sag, the same through sags to 0.6 V in 2 ms and 20 us | 2 codes | 0 | every corner | met |
-| brownout, the same through a sag to 0.9 V with RST_N high | 2 codes | 0 | every corner | met |
-| mismatch, sigma of each transition (30 samples) | 30 mV | 18.7 mV (transition 7) | tt | met |
+| ramp, settling after a 10 us ramp | 150 us | 88.5 us | ff_hot, 1.98 V | met |
+| excess_ramp, code above the ideal code of the last 4 us | 2 codes | 1 | ss_cold, 1.98 V | met |
+| sag, the same through sags to 0.6 V in 2 ms and 20 us | 2 codes | 1 | ss_cold, 1.98 V | met |
+| brownout, the same through a sag to 0.9 V with RST_N high | 2 codes | 1 | tt, 1.98 V | met |
+| mismatch, sigma of each transition (30 samples) | 30 mV | 20.1 mV (transition 15) | tt | met |
 | tempco, box method on tap 15 | 120 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | tempco_stretch | 60 ppm/C | 59.1 ppm/C | ff_hot, 1.98 V | met |
 | line_stretch, tap 15 from 1.36 V to 1.98 V | within 5 mV | 0.15 mV | ff_hot | met |
 | loop_stability, phase margin | at least 45 deg | 51.1 deg | ss_cold, 1.98 V | met |
-| startup, settling after the supply ramp | 100 us | 66.5 us | tt, 1.3 V | met |
-| startup_mismatch (30 samples) | 100 us | 65.5 us | tt | met |
-| current, mean while converting | 8 uA | 6.92 uA | tt | met |
+| startup, settling after the supply ramp | 100 us | 69.0 us | ff_hot, 1.98 V | met |
+| startup_mismatch (30 samples) | 100 us | 67.3 us | tt | met |
+| current, mean while converting | 8 uA | 6.66 uA | tt | met |
 | atest, ATEST in REFOUT mode minus tap 15 in normal mode, 1 Gohm load | within 2 mV | -0.74 mV | ss_cold | met |
-| model, model transition minus transistor transition | within 5 mV | -0.42 mV | tt | met |
+| model, model transition minus transistor transition | within 5 mV | -0.47 mV | tt | met |
 | logic_bench, failed checks of the testbench around the model | 0 | 0 | | met |
-| logic_reset, unknown CODE bits after reset | 0 | 0 | | met |
-| flow_setup, worst setup slack, 5 % derate | at least 0 | 495.2 ns | ss_n40C_1v28 | met |
-| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.214 ns | ff_n40C_1v95 | met |
+| logic_reset, unknown or wrong output bits after reset | 0 | 0 | | met |
+| flow_setup, worst setup slack, 5 % derate | at least 0 | 484.2 ns | ss_n40C_1v28 | met |
+| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.191 ns | ff_n40C_1v95 | met |
 | flow_route, detailed-route violations and unrouted nets | 0 | 0 | | met |
 | dropout_vdd, VDD with tap 15 1% low | at most 1.25 V | 0.981 V | ss_cold | met |
-| dropout_refok, REFOK's fall above the tap's 2% point | at least 0 | 198 mV | ss_cold | met |
+| dropout_refok, REFOK's fall above the tap's 2% point | at least 0 | 203 mV | ss_cold | met |
 | dropout_false, points with REFOK high and tap 15 2% low | 0 | 0 | every corner | met |
 | cmp_tail, tail headroom at tap 1, 1.36 V | at least 0 | 31.2 mV | ss_cold | met |
 | cmp_high, comparator high level | at least 90% of VDD | 100% | every corner | met |
 | cmp_low, comparator low level | at most 10% of VDD | 0.0004% | ff_hot | met |
 | tester, ATEST-ramp transitions times three minus nominal | within 70 mV | 5.5 mV | ff_hot | met |
+| off_current, supply current over the last 50 us of each 100 us with EN low | at most 20 nA | 6.35 nA | tt | met |
+| wake, EN rise to a settled code with READY high | at most 150 us | 86.5 us | ff_hot, 1.3 V | met |
+| excess_enable, code above ideal through EN cycles | 2 codes | 0 | every corner | met |
+| alert_hysteresis, THR = 7 | 30 to 50 mV | 43.25 mV | tt | met |
+| startup_idle, start-up cell current with the core running | at most 50 nA | 32.4 nA | tt | met |
 | tap15 of the drawn core alone (signoff/lands_ref.toml) | 633.6 to 646.4 mV | 641.4 mV (least 640.7 mV) | ff_hot | met |
 
 The planted faults, each applied to a copy by signoff, were caught as
 follows: disable_startup (the kicker's gate on VSS) by the startup row,
 divider_leg_short (the divider's lower leg one segment short) by
-transfer_typ at 48.4 mV, ones_count_short (THERM[15] left out of the ones
-count) by logic_bench with 105 failed checks, and r1_unit_short (R1 one
-unit short in the layout) by LVS of signoff/lands_ref.toml.
+transfer_typ at 48.9 mV, ones_count_short (THERM[15] left out of the ones
+count) by logic_bench with 247 failed checks, alert_no_hysteresis (ALERT
+cleared as soon as the code reaches THR) by logic_bench with 85 failed
+checks, kick_hold_vss (KICK's hold-down device gated by VSS) by
+off_current at 1374 nA, and r1_unit_short (R1 one unit short in the
+layout) by LVS of signoff/lands_ref.toml.
 
-The atest row's reference tap is taken with TM and REFOUT low, which is
+The off current at the other corners, printed by the same bench, is at
+most 35 nA at ff_hot, 1.98 V and under 1 nA at 1.3 V at every corner. The
+atest row's reference tap is taken with TM and REFOUT low, which is
 stricter than the row's wording, so that leakage in REFOUT mode counts.
 The mismatch sigmas differ from earlier runs with the same seeds because
-the start-up cell now has four pull-up devices, which shifts the draws.
-The record runs in doc/records give tap 15 at 0.6397, 0.6410 and 0.6422 V
-at 0, 27 and 70 C at tt (reference alone, schematic), a shift of tap 15
-from 1.8 V to 1.3 V of 0.013% at ss and 0.010% at sf (0 C, low
-resistance, schematic), and no measurable threshold shift from the ATEST
-pad at either rail at ff, 70 C (under 1 uV, schematic). The model fitted
-at tt, ss_cold and ff_hot agrees with the transistors within 0.8 mV on
-every threshold (doc/records/model_*.txt), and over 0 to 70 C its
-thresholds lie within 10.8 mV of nominal at every corner
-(doc/records/thresholds.txt).
+the power-down devices shift the draws. The mismatch sweep runs from
+1.26 V to 2.02 V, because with the new draws one sample's transition 15
+lay near 1.96 V, where the comparator delay carried its upward trip past
+a 1.98 V peak and the first run of this change found no transition.
+
+The record runs in doc/records (``make records``, schematic) give tap 15
+at 0.6396, 0.6410 and 0.6422 V at 0, 27 and 70 C at tt (reference alone),
+a shift of tap 15 from 1.8 V to 1.3 V of 0.013% at ss and 0.010% at sf
+(0 C, low resistance), no measurable threshold shift from the ATEST pad at
+either rail at ff, 70 C (under 1 uV), 0.07 pA through the gate-line
+switch at ff, 1.98 V, 70 C, moving tap 15 by 0.0003 mV, and a start-up
+after an EN rise within 64.1 us to 70.2 us over 30 mismatch samples at tt
+(lands_ref extracted). The model records (doc/records/model_*.txt,
+doc/records/thresholds.txt) were made before the power-down devices and
+were not rerun. The model row above fits the model afresh in its own run.
 
 ## Pins
 
@@ -185,8 +200,9 @@ The plot is rendered by layout/render.py with KLayout's Python module
 
 The encoder goes through the kit's stock OpenROAD flow on sky130hd
 (flow/config.mk, flow/lands_encoder.sdc, `make flow`). In the sign-off run
-named above it takes 1391 um2 of standard cells (123 cells, 26 flops),
-with 495.2 ns of setup slack and 0.214 ns of hold slack at the worst of
+named above it takes 1612.8 um2 of placed standard cells (109 cells from
+synthesis, 28 flops), with 484.2 ns of setup slack and 0.191 ns of hold
+slack at the worst of
 ss_n40C_1v28 and ff_n40C_1v95 under a 5 % derate, and no route violation.
 The other analog blocks are not drawn.
 
@@ -220,7 +236,7 @@ target wrote it:
 
 | Target | Runs |
 |---|---|
-| `make records` | The reference alone over temperature at tt, its drop-out from 1.45 V to 1.2 V at ss and sf, 0 C, low resistance, and the mux leakage at ff, 70 C (schematic) |
+| `make records` | The reference alone over temperature at tt, its drop-out from 1.45 V to 1.2 V at ss and sf, 0 C, low resistance, the mux leakage and the gate-line switch's pull on tap 15 at ff, 70 C (schematic), and the start-up after an EN rise over 30 mismatch samples at tt (lands_ref extracted) |
 | `make crossings` | The cmp, atest, line, loop, startup, dropout and ramp benches at ss and ff at 1.3 V, passives against transistors, and sf and fs at 0 C and 70 C (lands_ref extracted) |
 | `make doc/lands_ref.png` | The plot of the drawn core |
 | `make model CORNER=tt` | The model fitted at one corner and held against the whole circuit; writes doc/records/model_CORNER.txt (tt, ss_cold and ff_hot are recorded) |
@@ -229,7 +245,7 @@ target wrote it:
 | `make startup-release` | Start-up over 30 mismatch samples at ss_cold, sf at 0 C and ff_hot, with the core current at the kick's release |
 | `make refok-bias` | The sixteenth comparator unbiased at the corners, and the bias settling against REFOK at power-up |
 | `make noise` | The threshold noise estimate from `.noise` of the reference, a comparator and the divider (schematic, tt) |
-| `make datasheet` | The plots of doc/datasheet.rst, from bench runs outside CI |
+| `make datasheet` | The plots of doc/datasheet.rst, from bench runs outside CI, the mean current against the enable period through scripts/duty.tcl |
 | `make schematics` | The schematic figures of the comparator and the reference core |
 
 The logic has its own targets: `make logic` fits the model at tt from
@@ -241,8 +257,14 @@ signoff/lands.toml too.
 
 ## Open items
 
-signoff/pending, which CI prints, holds no row of the specification: every
-row is met in the sign-off run named above. The datasheet is
-doc/datasheet.rst. Design failures met on the way are in doc/failures.rst
-and the design review's findings, with the test or run that covers each,
-in doc/design_review.rst.
+signoff/pending, which CI prints, holds no row of the specification:
+every row is met in the sign-off run named above. It holds two items of
+the project. The CPU time of CI was 192.7 minutes in that run, over the
+180 minutes that keep a 2-core machine within 120 minutes. A start-up run
+at tt, 1.3 V took 35 s of CPU alone and about 64 s inside CI with eight
+runs in parallel, so part of the excess is contention, but this has not
+been brought under the limit yet. Rref's taps are not yet centred in the
+resistor row (the design review's D3), a layout repair for lands_ref.
+The datasheet is doc/datasheet.rst. Design failures met on the way are in
+doc/failures.rst and the design review's findings, with the test or run
+that covers each, in doc/design_review.rst.
