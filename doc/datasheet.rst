@@ -416,7 +416,9 @@ The analog blocks draw 6.66 uA at tt, 1.82 V and 27 C while converting
 (current row, the ``.ci/run`` of commit 8e237b8 on a clean clone), against 8 uA. The reference core and its
 mirrors take about 3.4 uA, the divider 1 uA, and the sixteen comparators
 100 nA each with their bias. Once the core runs, the start-up cell draws
-32.4 nA through its weak pull-up (startup_idle row, at most 50 nA).
+32.4 nA through its weak pull-up (startup_idle row, at most 50 nA). Its
+weak pull-up grows with the supply, to 52 nA at 1.98 V in the current
+bench runs of ``make datasheet`` (tt, schematic), where no row holds it.
 
 .. figure:: plots/current.png
 
