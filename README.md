@@ -104,7 +104,9 @@ a shift of tap 15 from 1.8 V to 1.3 V of 0.013% at ss and 0.010% at sf
 either rail at ff, 70 C (under 1 uV), 0.07 pA through the gate-line
 switch at ff, 1.98 V, 70 C, moving tap 15 by 0.0003 mV, and a start-up
 after an EN rise within 64.1 us to 70.2 us over 30 mismatch samples at tt
-(lands_ref extracted). The model records (doc/records/model_*.txt,
+(lands_ref extracted). The crossings (``make crossings``, doc/records/crossings.txt, EN held
+high) were rerun on this design, and every row held there is met at every
+crossing corner, with dropout_false 0 at sf, 0 C. The model records (doc/records/model_*.txt,
 doc/records/thresholds.txt) were made before the power-down devices and
 were not rerun. The model row above fits the model afresh in its own run.
 
