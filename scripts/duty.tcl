@@ -25,15 +25,7 @@ proc duty::figures {table} {
     set time [measure::time_column $table]
     set current [measure::column $table ivdd]
     set periods [measure::enable_periods $time [measure::column $table vdd] [measure::column $table en]]
-    set previous ""
-    foreach period $periods {
-        lassign $period state first last begin end
-        if {$previous eq "low" && $state eq "high"
-                && $end - $begin >= $measure::wake_least - $measure::wake_allowance} {
-            break
-        }
-        set previous $state
-    }
+    lassign [lindex [measure::wakes $periods] 0] state first last begin end
     set settle [expr {$settle_us * 1e-6}]
     set charge [expr {[measure::mean_over $time $current $begin [expr {$begin + $settle}]] * $settle}]
     set on [measure::mean_over $time $current [expr {$end - $measure::off_window}] $end]

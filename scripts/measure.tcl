@@ -571,13 +571,27 @@ proc measure::microseconds {seconds} {
 # A wake is judged only from low to high, so the power-up is left to the
 # ramp rows. The deck's 150 us high periods can measure a little short between
 # interpolated edges, so wake_allowance is given.
+proc measure::wakes {periods} {
+    variable wake_least
+    variable wake_allowance
+    set wakes {}
+    set previous ""
+    foreach period $periods {
+        lassign $period state first last begin end
+        if {$previous eq "low" && $state eq "high" && $end - $begin >= $wake_least - $wake_allowance} {
+            lappend wakes $period
+        }
+        set previous $state
+    }
+    return $wakes
+}
+
 proc measure::enable {table} {
     variable code_margin
     variable logic_level
     variable off_least
     variable off_window
     variable wake_least
-    variable wake_allowance
     need_rows $table 2
     set path [dict get $table path]
     set time [time_column $table]
@@ -602,14 +616,8 @@ proc measure::enable {table} {
 
     # wake-ups
     set settles {}
-    set previous ""
-    foreach period $periods {
+    foreach period [wakes $periods] {
         lassign $period state first last begin end
-        set wake [expr {$previous eq "low" && $state eq "high"}]
-        set previous $state
-        if {!$wake || $end - $begin < $wake_least - $wake_allowance} {
-            continue
-        }
         set last_bad -1
         for {set i $first} {$i <= $last} {incr i} {
             if {abs([lindex $code $i] - [ideal [lindex $vdd $i]]) > $code_margin
