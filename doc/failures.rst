@@ -339,3 +339,14 @@ CPU time of CI read as zero
 The CI script first printed its CPU time with ``times`` in a pipeline,
 where the shell runs it in a subshell whose own times are zero. It now
 writes ``times`` to a file from the script's own shell and reads that.
+
+CI over its CPU budget
+----------------------
+
+The clean-clone ``.ci/run`` of commit 8e237b8 printed 192.7 CPU-minutes,
+over the 180 that keep a 2-core machine within 120 minutes. With eight
+simulations in parallel the start-up runs averaged about 64 s of CPU,
+against 35 s for the same deck run alone at tt, 1.3 V, so much of the
+excess was contention between runs. CI now signs off four runs at a time
+(``signoff run -j 4``). The figure it gives is recorded in the README once
+a clean-clone run with that setting has finished.
