@@ -39,8 +39,18 @@ xlogic vdd clk rst_n en refok
 
 .control
 set num_threads=1
-save i(vsupply) i(v.xana.xcore.vstartup) v(code0) v(code1) v(code2) v(code3)
+* the start-up cell draws from vdd through the four pfets whose sources sit
+* on it; the n-well leakage of its stacked pull-ups is left out
+save i(vsupply) v(code0) v(code1) v(code2) v(code3)
+save @m.xana.xcore.xstartup.xms.msky130_fd_pr__pfet_01v8[id]
+save @m.xana.xcore.xstartup.xmep.msky130_fd_pr__pfet_01v8[id]
+save @m.xana.xcore.xstartup.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xana.xcore.xstartup.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 0.5u 800u
+let startup_drain = @m.xana.xcore.xstartup.xms.msky130_fd_pr__pfet_01v8[id]
++ + @m.xana.xcore.xstartup.xmep.msky130_fd_pr__pfet_01v8[id]
++ + @m.xana.xcore.xstartup.xmip.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xana.xcore.xstartup.xmp.msky130_fd_pr__pfet_01v8[id]
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 let supply_current = 1
 let startup_current = 1
@@ -49,7 +59,7 @@ let code_max = -1
 meas tran supply_current avg i(vsupply) from=200u to=800u
 meas tran code_min min code from=200u to=800u
 meas tran code_max max code from=200u to=800u
-meas tran startup_current avg i(v.xana.xcore.vstartup) from=200u to=800u
+meas tran startup_current avg startup_drain from=200u to=800u
 echo "code_min = $&code_min"
 echo "code_max = $&code_max"
 if code_max > code_min and supply_current < 0

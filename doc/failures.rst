@@ -350,3 +350,16 @@ against 35 s for the same deck run alone at tt, 1.3 V, so much of the
 excess was contention between runs. CI now signs off four runs at a time
 (``signoff run -j 4``). The figure it gives is recorded in the README once
 a clean-clone run with that setting has finished.
+
+Ideal source inside the analog top
+----------------------------------
+
+lands_analog_core fed the start-up cell through a zero-volt source so that
+the current bench could read the cell's current. It was a short and moved
+no figure, but no layout can contain it and the drawn top would fail LVS
+against it. The cell is now wired to VDD, and the current bench sums the
+drain currents of its four pfets whose sources sit on VDD. The current
+bench at tt (``signoff sim``, lands_ref extracted, the other blocks
+schematic) gave 32.350 nA this way against 32.354 nA through the source.
+The difference is the n-well leakage of the stacked pull-ups, which is
+left out.

@@ -5,9 +5,7 @@
 * reference, start-up and comparator bias
 xref VDD VSS EAO PG KICK SUPPLYLOW IBIAS REFOK
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 lands_ref
-xstartup VDDSTARTUP VSS EN PG TAP15 KICK lands_startup
-* the start-up cell's supply through its own zero-volt source, read by the current bench
-vstartup VDD VDDSTARTUP 0
+xstartup VDD VSS EN PG TAP15 KICK lands_startup
 xbias VDD VSS EN IBIAS NBIAS PBIAS lands_bias
 
 * sense path
