@@ -405,9 +405,12 @@ runs this procedure on the whole circuit at every corner, and the tester
 row prints the result beside the transitions found by sweeping VDD.
 
 With TM and REFOUT high, tap 15 is switched onto ATEST for a DC reading
-through a 1 Gohm load, and SENSE returns to the divider. A tap 15 that
-reads outside 633.6 mV to 646.4 mV, or a transition more than 70 mV from
-its nominal, fails the part.
+through a 1 Gohm load, and SENSE returns to the divider. A transition more
+than 70 mV from its nominal fails the part. The tap 15 reading is for
+characterisation only. Mismatch alone spreads it by about 6.6 mV (one sigma,
+from the sensitivity record of ``make sensitivity``, schematic, tt), so the
+633.6 mV to 646.4 mV range that the drawn core holds over the corners is no
+pass limit for a single part.
 
 Supply current
 --------------
