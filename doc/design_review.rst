@@ -455,3 +455,29 @@ they were drawn.
        datasheet.
      - A logic_bench case with the code alternating between 14 and 15 at
        THR = 15.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A zero-volt source between VDD and the start-up cell inside
+       lands_analog_core, which no layout can hold.
+     - minor
+     - Removed. The current bench sums the drain currents of the cell's
+       four pfets on VDD.
+     - The startup_idle row.
+   * - L2
+     - The datasheet failed a part whose tap 15 read outside 633.6 mV to
+       646.4 mV, about one sigma of mismatch.
+     - moderate
+     - Tap 15 is read for characterisation only.
+     - The datasheet's test mode section.
