@@ -2,7 +2,7 @@ LANDS brown-out: a sag to 0.9 V with the encoder's reset held high
 .include $ROOT/spice/lands_analog.spice
 .include $ROOT/benches/logic.inc
 
-vsupply supply 0 pwl(0 0 10u {vdd} 250u {vdd} 260u 0.9 290u 0.9 300u {vdd} 500u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd} 160u {vdd} 170u 0.9 200u 0.9 210u {vdd} 410u {vdd})
 rsupply supply vdd 10
 
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
@@ -33,8 +33,11 @@ xlogic vdd clk rst_n en refok
 
 .control
 set num_threads=1
+* codes need only ngspice's default tolerance, which runs faster than the
+* project's 1e-4
+option reltol=1e-3
 save v(vdd) v(refok) v(code0) v(code1) v(code2) v(code3)
-tran 0.5u 500u
+tran 0.5u 410u
 let vdd = v(vdd)
 let refok = v(refok)
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)

@@ -15,7 +15,7 @@ xana vdd 0 en tm refout atest refok
 .control
 set num_threads=1
 save v(vdd) v(xana.xcore.tap15)
-dc vsupply 1.3 1.98 0.01
+dc vsupply 1.3 1.98 0.02
 let vdd = v(vdd)
 let tap15 = v(xana.xcore.tap15)
 set wr_singlescale

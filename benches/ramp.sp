@@ -2,7 +2,7 @@ LANDS ramp: 10 us supply ramps from 0 V and from a sag to 0.6 V
 .include $ROOT/spice/lands_analog.spice
 .include $ROOT/benches/logic.inc
 
-vsupply supply 0 pwl(0 0 10u {vdd} 400u {vdd} 410u 0.6 460u 0.6 470u {vdd} 860u {vdd})
+vsupply supply 0 pwl(0 0 10u {vdd} 250u {vdd} 260u 0.6 310u 0.6 320u {vdd} 570u {vdd})
 rsupply supply vdd 10
 
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
@@ -32,8 +32,11 @@ xlogic vdd clk rst_n en refok
 
 .control
 set num_threads=1
+* codes and settling times need only ngspice's default tolerance, which
+* runs faster than the project's 1e-4
+option reltol=1e-3
 save v(vdd) v(refok) v(code0) v(code1) v(code2) v(code3)
-tran 0.5u 860u
+tran 0.5u 570u
 let vdd = v(vdd)
 let refok = v(refok)
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)

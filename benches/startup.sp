@@ -22,6 +22,9 @@ xana vdd 0 en tm refout atest refok
 
 .control
 set num_threads=1
+* a settling time to a 1% band needs only ngspice's default tolerance,
+* which takes half the run time of the project's 1e-4
+option reltol=1e-3
 save v(vdd) v(xana.xcore.tap15) v(refok)
 tran 1u 2400u
 let tap15 = v(xana.xcore.tap15)

@@ -5,8 +5,8 @@ LANDS production test: ATEST ramped at fixed VDD with TM high
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
 
-* tester forces ATEST over 1.3 V to 1.98 V divided by three, 1 mV/us referred to VDD
-vforce force 0 pwl(0 0.43333 150u 0.43333 830u 0.66 1510u 0.43333)
+* tester forces ATEST over 1.3 V to 1.98 V divided by three, 2 mV/us referred to VDD
+vforce force 0 pwl(0 0.43333 150u 0.43333 490u 0.66 830u 0.43333)
 rforce force atest 1k
 
 vclock clock 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
@@ -33,7 +33,7 @@ xlogic vdd clk rst_n en refok
 .control
 set num_threads=1
 save v(atest) v(code0) v(code1) v(code2) v(code3)
-tran 0.5u 1510u 140u
+tran 0.5u 830u 140u
 let atest = v(atest)
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 set wr_singlescale

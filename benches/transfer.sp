@@ -1,8 +1,8 @@
-LANDS transfer: whole circuit with the encoder, VDD swept up and down at 1 mV/us
+LANDS transfer: whole circuit with the encoder, VDD swept up and down at 2 mV/us
 .include $ROOT/spice/lands_analog.spice
 .include $ROOT/benches/logic.inc
 
-vsupply supply 0 pwl(0 0 10u 1.3 150u 1.3 830u 1.98 1510u 1.3)
+vsupply supply 0 pwl(0 0 10u 1.3 150u 1.3 490u 1.98 830u 1.3)
 rsupply supply vdd 10
 
 * 1 MHz clock with 5 ns edges; reset follows the supply, as a power-on reset would
@@ -31,7 +31,7 @@ xlogic vdd clk rst_n en refok
 .control
 set num_threads=1
 save v(vdd) v(refok) v(code0) v(code1) v(code2) v(code3)
-tran 0.5u 1510u 140u
+tran 0.5u 830u 140u
 let vdd = v(vdd)
 let refok = v(refok)
 let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)

@@ -344,12 +344,40 @@ CI over its CPU budget
 ----------------------
 
 The clean-clone ``.ci/run`` of commit 8e237b8 printed 192.7 CPU-minutes,
-over the 180 that keep a 2-core machine within 120 minutes. With eight
-simulations in parallel the start-up runs averaged about 64 s of CPU,
-against 35 s for the same deck run alone at tt, 1.3 V, so much of the
-excess was contention between runs. CI now signs off four runs at a time
-(``signoff run -j 4``). The figure it gives is recorded in the README once
-a clean-clone run with that setting has finished.
+against 120 while the leaves are schematics. Contention was first blamed,
+because a start-up run inside CI took about 64 s against 35 s alone, and
+CI was cut to four runs at a time. That comparison set runs at 1.82 V
+against one at 1.3 V. At 1.82 V the comparators switch through the slow
+ramp, and at four runs at a time the thirty mismatch start-up runs at tt
+took 67 s to 84 s each, against 28 s to 32 s for the runs at 1.3 V.
+Thirty mismatch runs took 3.2 CPU-minutes at four at a time and 3.3 at
+eight, so CI is back to signoff's default.
+
+The ``signoff run`` of signoff/lands.toml alone took 201.5 CPU-minutes.
+Most of it went to the start-up runs (42 minutes) and to the clocked
+whole-circuit benches, where the 1 MHz clock's edges force about 34 time
+points a microsecond against about 7 with the clock held. These changes
+bring it down:
+
+- The KLU solver, which gives the same figures in 65 % to 75 % of the
+  time of ngspice's own sparse solver.
+- Transfer and tester sweeps at 2 mV/us in place of 1 mV/us.
+- Shorter holds between events in the ramp bench (860 us to 570 us), the
+  sag bench (2700 us to 2430 us) and the brown-out bench (500 us to
+  410 us).
+- ngspice's default reltol of 1e-3 in the start-up, ramp, sag, brown-out
+  and mismatch benches, which halves the start-up and mismatch runs.
+- The line bench's DC sweep in 20 mV steps in place of 10 mV, with 1.36 V
+  and 1.98 V still on the grid, because each point needs gmin stepping.
+- Steps of up to 50 ns in place of 10 ns in the model fit's sense deck,
+  which moved the fitted sense pole by 0.2 %.
+
+A 5 us step limit on the start-up bench was tried and dropped, because it
+moved the settling time at ff_hot, 1.98 V from 68.95 us to 74.71 us, while
+reltol 1e-3 with 1 us steps gave 69.33 us. A 0.5 us step limit on the
+mismatch bench moved no transition by more than 0.01 mV and is kept. The
+enable bench keeps reltol 1e-4, because 1e-3 moved the off current at tt
+from 6.35 nA to 6.46 nA.
 
 Ideal source inside the analog top
 ----------------------------------

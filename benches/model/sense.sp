@@ -19,7 +19,8 @@ cload8 therm8 0 7f
 .control
 set num_threads=1
 save v(vdd) v(refok) v(xana.xcore.sense) v(xana.xcore.tap8) v(therm8)
-tran 10n 200u
+* steps of up to 50 ns fit the 0.25 us sense pole within 0.2% of 10 ns steps
+tran 10n 200u 0 50n
 let vdd = v(vdd)
 let refok = v(refok)
 let sense = v(xana.xcore.sense)

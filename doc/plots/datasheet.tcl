@@ -174,7 +174,7 @@ proc plot_transfer {folder} {
     write_file $work/transfer_ideal.txt $ideal
 
     set png $folder/transfer.png
-    set title "CODE against VDD, swept 1.3 V to 1.98 V and back at 1 mV/us\\ntransfer bench, corner tt, 27 C, [netlists $run]"
+    set title "CODE against VDD, swept 1.3 V to 1.98 V and back at 2 mV/us\\ntransfer bench, corner tt, 27 C, [netlists $run]"
     gnuplot transfer [string cat [terminal $png $title] "
 set xlabel 'VDD (V)'
 set ylabel 'CODE'
@@ -304,12 +304,12 @@ proc plot_powerup {folder} {
         set netlist [netlists $run]
     }
     set png $folder/powerup.png
-    set title "Power-up in 10 us, sag to 0.6 V at 400 us and recovery\\nramp bench, corner tt, 27 C, VDD = 1.98 V and 1.3 V, $netlist"
+    set title "Power-up in 10 us, sag to 0.6 V at 250 us and recovery\\nramp bench, corner tt, 27 C, VDD = 1.98 V and 1.3 V, $netlist"
     gnuplot powerup [string cat [terminal $png $title] "
 set multiplot layout 2,1
 set lmargin 10
 set rmargin 28
-set xrange \[0:860\]
+set xrange \[0:570\]
 set format x ''
 set ylabel 'VDD, REFOK (V)'
 set yrange \[-0.1:2.2\]
