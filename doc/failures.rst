@@ -271,13 +271,17 @@ trip, and fails if REFOK is already high there.
 Model bench time-out in CI
 --------------------------
 
-In one CI run the model bench's whole-circuit run made no progress after
-its operating point and was stopped at the 20-minute time-out, while the
-same deck finished in 3 minutes alone and in every other CI run. The cause
-was not found. The fit script started ngspice with the caller's stdin, so
-ngspice and the encoder image under d_cosim now get /dev/null as stdin,
-which rules out a wait on input; a repeat would still fail the model row
-by its time-out.
+In two CI runs the model bench's whole-circuit run made no progress after
+its operating point and was stopped at the time-out, while the same deck
+finished in 3 minutes in other runs. The log of the second, the CI run of
+commit 318acdb, showed the cause, and the first had the same symptom.
+ngspice lowercases the d_cosim model card, so the path to the encoder
+image failed wherever the clone's path held capital letters, as a mktemp
+folder does. Icarus could not open the
+image, the co-simulator came up with no ports and ngspice hung. The fit
+script now reaches the image through a link named encoder.vvp in the run
+folder, and fails at once when the image is missing. ngspice and the
+image also get /dev/null as stdin, which was the first repair tried.
 
 REFOK gate drawing current after a short enable
 -----------------------------------------------

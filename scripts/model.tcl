@@ -18,7 +18,21 @@ proc model::write_deck {name folder} {
     set channel [open [file join $root benches model $name.sp] r]
     set text [read $channel]
     close $channel
-    set text [string map [list \$SIGNOFF_HEADER [need_environment SIGNOFF_HEADER] \
+
+    # ngspice lowercases the d_cosim card, and a path it cannot open leaves
+    # the run hanging, so the encoder image is reached through a link in the
+    # run folder, where ngspice runs
+    set image \$ROOT/build/lands_encoder.vvp
+    if {[string first $image $text] >= 0} {
+        set target [file join $root build lands_encoder.vvp]
+        if {![file isfile $target]} {
+            measure::fail "no encoder image $target; run make cosim"
+        }
+        set link [file join $folder encoder.vvp]
+        file delete $link
+        file link -symbolic $link $target
+    }
+    set text [string map [list $image encoder.vvp \$SIGNOFF_HEADER [need_environment SIGNOFF_HEADER] \
         \$SIGNOFF_NETLIST [need_environment SIGNOFF_NETLIST] \$ROOT $root] $text]
     set path [file join $folder $name.sp]
     set channel [open $path w]
