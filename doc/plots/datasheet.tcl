@@ -148,11 +148,23 @@ proc plot_transfer {folder} {
     global work thresholds
     set run [run_folder transfer tt_temp_27.0]
     set rows [read_table $run/transfer.dat {time vdd code}]
+
+    # the sweep turns at its highest supply
+    set turn_time 0
+    set peak -1
+    foreach row $rows {
+        lassign $row time vdd
+        if {$vdd > $peak} {
+            set peak $vdd
+            set turn_time $time
+        }
+    }
+
     set up {}
     set down {}
     foreach row $rows {
         lassign $row time vdd code
-        if {$time <= 830e-6} {
+        if {$time <= $turn_time} {
             append up "$vdd $code\n"
         } else {
             append down "$vdd $code\n"
