@@ -213,7 +213,7 @@ CODE is the number of thresholds below VDD. Threshold k lies at
 .. figure:: plots/transfer.png
 
    CODE against VDD at tt, 27 C, from the transfer bench, VDD swept up and
-   down at 1 mV/us.
+   down at 2 mV/us.
 
 Electrical characteristics
 --------------------------
@@ -224,7 +224,7 @@ resistance and capacitance) and ff_hot (1.98 V, 70 C, low resistance and
 capacitance), and over the supply and temperature points of each row.
 Typical is the value at tt of largest magnitude. The table is generated
 by ``make characteristics`` from the sign-off run of the ``.ci/run`` of
-commit 8e237b8 on a clean clone. In every run lands_ref is the extracted
+commit e9fcfba on a clean clone. In every run lands_ref is the extracted
 layout (capacitance only) and every other block is its schematic.
 Transition errors are referred to VDD.
 
@@ -272,7 +272,7 @@ Timing
    * - Power-up or recovery from a sag
      - REFOK rises once the loop regulates, the supply is above 1.166 V
        and the start-up kick has ended. The code is within two codes of
-       ideal at most 91.5 us after the start of a 10 us ramp (ramp row,
+       ideal at most 88.5 us after the start of a 10 us ramp (ramp row,
        ff_hot, 1.98 V).
    * - RST_N low
      - CODE is 0 at once, and the hold-off runs again after release.
@@ -345,11 +345,11 @@ starts from zero current through the start-up cell, as at power-up.
      - 70.2
      - us
 
-The first two rows come from the enable bench in the ``.ci/run`` of commit 8e237b8 on a clean clone, at tt,
+The first two rows come from the enable bench in the ``.ci/run`` of commit e9fcfba on a clean clone, at tt,
 ss_cold and ff_hot and at 1.3 V and 1.98 V (lands_ref extracted, the
 other blocks schematic). The row off_current holds the figure at tt,
-1.82 V, 27 C to 20 nA. At ff_hot, 1.98 V the off current is 35 nA and at
-1.3 V under 1 nA at every corner. The start-up row is the record
+1.82 V, 27 C to 20 nA. At ff_hot the off current is 35 nA at 1.98 V and
+12.9 nA at 1.3 V, and at 1.3 V it is under 1 nA at tt and ss_cold. The start-up row is the record
 doc/records/enable_startup.txt (``make records``). The enable bench (benches/enable.sp) powers the whole circuit up with EN
 high, takes EN low for 100 us, then low again 5 us into a wake-up for
 100 us more, and gives two 2 us low pulses. Off current is the mean
@@ -388,7 +388,7 @@ threshold noise) and ALERT follows it. While READY is low the code is 0,
 so ALERT is high for any THR above 0 and must be ignored.
 
 The alert bench (benches/alert.sp) sweeps VDD at 0.25 mV/us through
-thresholds 7 and 8 with THR = 7 at tt. In the ``.ci/run`` of commit 8e237b8 on a clean clone ALERT rose at
+thresholds 7 and 8 with THR = 7 at tt. In the ``.ci/run`` of commit e9fcfba on a clean clone ALERT rose at
 1.6021 V on the way down and fell at 1.6453 V on the way up, 43.3 mV of
 hysteresis against the row's 30 mV to 50 mV (lands_ref extracted, the
 other blocks schematic).
@@ -398,7 +398,7 @@ Test mode
 
 With TM high and REFOUT low, SENSE is taken from ATEST. The tester holds
 VDD, ramps ATEST slowly over 0.433 V to 0.66 V (1.3 V to 1.98 V divided by
-three, 1 mV/us referred to VDD) and reads each transition from CODE. Each
+three, 2 mV/us referred to VDD) and reads each transition from CODE. Each
 transition is the mean of the ATEST levels at which CODE steps on the way
 up and on the way down, times three. The tester bench (benches/tester.sp)
 runs this procedure on the whole circuit at every corner, and the tester
@@ -416,12 +416,13 @@ Supply current
 --------------
 
 The analog blocks draw 6.66 uA at tt, 1.82 V and 27 C while converting
-(current row, the ``.ci/run`` of commit 8e237b8 on a clean clone), against 8 uA. The reference core and its
+(current row, the ``.ci/run`` of commit e9fcfba on a clean clone), against 8 uA. The reference core and its
 mirrors take about 3.4 uA, the divider 1 uA, and the sixteen comparators
 100 nA each with their bias. Once the core runs, the start-up cell draws
-32.4 nA through its weak pull-up (startup_idle row, at most 50 nA). Its
+32.3 nA through its weak pull-up (startup_idle row, at most 50 nA). Its
 weak pull-up grows with the supply, to 52 nA at 1.98 V in the current
-bench runs of ``make datasheet`` (tt, schematic), where no row holds it.
+bench runs of ``make datasheet`` (tt, lands_ref extracted, the other
+blocks schematic), where no row holds it.
 
 .. figure:: plots/current.png
 

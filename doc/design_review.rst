@@ -375,7 +375,7 @@ schematics, layout script, benches and scripts.
        the strong pull-up on through a skewed inverter on KICK. Once the
        core runs, only the weak pull-up conducts. The review asked for at
        most 20 nA. The project's row holds 50 nA, and the cell draws
-       32.4 nA in the ``.ci/run`` of commit 8e237b8.
+       32.3 nA in the ``.ci/run`` of commit e9fcfba.
      - The startup_idle row (``startup_na`` of the current bench), with
        the startup, startup_mismatch, ramp, sag, brownout and dropout rows
        and dropout_false at sf, 0 C in the crossings.

@@ -357,11 +357,11 @@ took 67 s to 84 s each, against 28 s to 32 s for the runs at 1.3 V.
 Thirty mismatch runs took 3.2 CPU-minutes at four at a time and 3.3 at
 eight, so CI is back to signoff's default.
 
-The ``signoff run`` of signoff/lands.toml alone took 201.5 CPU-minutes.
-Most of it went to the start-up runs (42 minutes) and to the clocked
-whole-circuit benches, where the 1 MHz clock's edges force about 34 time
-points a microsecond against about 7 with the clock held. These changes
-bring it down:
+The ``signoff run`` of signoff/lands.toml alone took 201.5 CPU-minutes at
+commit 6b9dad6. Most of it went to the start-up runs (42 minutes) and to
+the clocked whole-circuit benches, where the 1 MHz clock's edges force
+about 34 time points a microsecond against about 7 with the clock held.
+These changes bring it down:
 
 - The KLU solver, which gives the same figures in 65 % to 75 % of the
   time of ngspice's own sparse solver.
@@ -381,7 +381,11 @@ moved the settling time at ff_hot, 1.98 V from 68.95 us to 74.71 us, while
 reltol 1e-3 with 1 us steps gave 69.33 us. A 0.5 us step limit on the
 mismatch bench moved no transition by more than 0.01 mV and is kept. The
 enable bench keeps reltol 1e-4, because 1e-3 moved the off current at tt
-from 6.35 nA to 6.46 nA.
+from 6.35 nA to 6.46 nA. Against the run of commit 6b9dad6, the worst
+transfer_corners figure moved from 11.44 mV to 11.94 mV and the tester's
+from 5.5 mV to 6.0 mV, because the clock reads a 2 mV/us sweep in 1 mV
+steps, and the worst mismatch sigma from 20.11 mV to 20.14 mV. The
+clean-clone ``.ci/run`` of commit e9fcfba printed 107.6 CPU-minutes.
 
 Ideal source inside the analog top
 ----------------------------------
