@@ -8,6 +8,8 @@ for {set k 1} {$k <= 15} {incr k} {
     lappend thresholds [expr {1.36 + 0.04 * ($k - 1)}]
 }
 
+source [file join $root scripts measure.tcl]
+
 proc fail {message} {
     puts stderr "datasheet: $message"
     exit 1
@@ -149,26 +151,17 @@ proc plot_transfer {folder} {
     set run [run_folder transfer tt_temp_27.0]
     set rows [read_table $run/transfer.dat {time vdd code}]
 
-    # the sweep turns at its highest supply
-    set turn_time 0
-    set peak -1
-    foreach row $rows {
-        lassign $row time vdd
-        if {$vdd > $peak} {
-            set peak $vdd
-            set turn_time $time
-        }
-    }
-
+    # the sweep turns at its highest supply, found as the transfer row finds it
+    set turn [measure::peak [dict create path $run/transfer.dat] [lmap row $rows {lindex $row 1}] vdd]
     set up {}
-    set down {}
-    foreach row $rows {
+    foreach row [lrange $rows 0 $turn] {
         lassign $row time vdd code
-        if {$time <= $turn_time} {
-            append up "$vdd $code\n"
-        } else {
-            append down "$vdd $code\n"
-        }
+        append up "$vdd $code\n"
+    }
+    set down {}
+    foreach row [lrange $rows $turn+1 end] {
+        lassign $row time vdd code
+        append down "$vdd $code\n"
     }
     if {$up eq "" || $down eq ""} {
         fail "$run/transfer.dat lacks the up or the down sweep"
